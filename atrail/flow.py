@@ -97,6 +97,8 @@ def layout(cell: str, build: Path = BUILD) -> Path:
     lef = folders["lef"] / f"{cell}.lef"
     if result.returncode != 0 or not gds.exists() or not lef.exists():
         raise FlowError(f"cell {cell}: Magic failed on {script} (log {log})")
+    lef.write_text(f"# {cell}.lef -- abstract written by Magic's lef write from "
+                   f"cells/{cell}/{cell}.tcl (make layout); do not edit\n" + lef.read_text())
     return gds
 
 

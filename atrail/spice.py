@@ -23,6 +23,7 @@ ERROR_PATTERNS = (
     re.compile(r"^\s*error", re.IGNORECASE),
     re.compile(r"measure\b.*\bfailed", re.IGNORECASE),
     re.compile(r"\bfailed\b.*\bmeas", re.IGNORECASE),
+    re.compile(r"^\s*meas\b.*\bfailed!\s*$", re.IGNORECASE),
     re.compile(r"could not find a valid modelname", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"singular matrix", re.IGNORECASE),

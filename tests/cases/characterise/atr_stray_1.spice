@@ -1,0 +1,5 @@
+* atr_stray_1 -- an inverter with a port that is neither a pin nor a supply
+.subckt atr_stray_1 A Y VPWR VGND VPB VNB EN
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends atr_stray_1

@@ -1,0 +1,293 @@
+# ---------------------------------------------------------------------------
+# test_liberty.py -- Liberty writer on given figures
+# ---------------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+import re
+import subprocess
+from dataclasses import replace
+
+import pytest
+
+from atrail import corners, liberty
+
+TT = corners.corner("tt")
+SLEWS = (1e-11, 1e-10)
+LOADS = (1e-15, 1e-14, 1e-13)
+
+
+def grid(base: float) -> tuple[tuple[float, ...], ...]:
+    return tuple(tuple(base * (1 + i) * (1 + 2 * j) for j in range(len(LOADS))) for i in range(len(SLEWS)))
+
+
+def arc(related: str = "A", sense: str = "negative_unate", **changes) -> liberty.Arc:
+    timing = {"cell_rise": grid(2e-11), "rise_transition": grid(3e-11),
+              "cell_fall": grid(1.5e-11), "fall_transition": grid(2e-11)}
+    power = {"rise_power": grid(7e-15), "fall_power": grid(-1e-15)}
+    for kind, values in changes.items():
+        (timing if kind in timing else power)[kind] = values
+    return liberty.Arc(related, sense, timing, power)
+
+
+def inverter(**changes) -> liberty.Cell:
+    pins = (
+        liberty.Pin("A", "input", rise_capacitance=2.5e-15, fall_capacitance=2.4e-15),
+        liberty.Pin("Y", "output", function="!A", max_capacitance=LOADS[-1], arcs=(arc(),)),
+    )
+    cell = liberty.Cell("atr_inv_1", 3.1968, pins, (("!A", 2e-13), ("A", 5e-10)))
+    return replace(cell, **changes)
+
+
+def with_arc(given: liberty.Arc) -> liberty.Cell:
+    input_pin, output_pin = inverter().pins
+    return inverter(pins=(input_pin, replace(output_pin, arcs=(given,))))
+
+
+def tie() -> liberty.Cell:
+    pins = (liberty.Pin("HI", "output", function="1"), liberty.Pin("LO", "output", function="0"))
+    return liberty.Cell("atr_conb_1", 4.7952, pins, ((None, 1e-15),))
+
+
+def tap() -> liberty.Cell:
+    return liberty.Cell("atr_tap_1", 1.5984)
+
+
+def library(*cells: liberty.Cell) -> liberty.Library:
+    return liberty.Library(TT, SLEWS, LOADS, cells or (inverter(), tie(), tap()))
+
+
+def block(text: str, start: str) -> str:
+    """The group that opens at the first line holding start."""
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if start in line)
+    depth = 0
+    for index in range(first, len(lines)):
+        depth += lines[index].count("{") - lines[index].count("}")
+        if depth == 0:
+            return "\n".join(lines[first:index + 1])
+    raise AssertionError(f"group {start!r} does not close")
+
+
+# header
+
+def test_header_states_its_origin():
+    lines = liberty.write(library()).splitlines()
+    assert lines[0].startswith("/*") and lines[0].endswith("*/")
+    assert "atr__tt_025C_1v80.lib" in lines[1]
+    assert "make lib" in lines[3] and "atrail.characterise" in lines[3]
+    assert lines[5] == "library (atr__tt_025C_1v80) {"
+
+
+def test_library_attributes():
+    text = liberty.write(library())
+    for line in (
+        "technology (cmos);",
+        "delay_model : table_lookup;",
+        'time_unit : "1ns";',
+        'voltage_unit : "1V";',
+        'current_unit : "1mA";',
+        'leakage_power_unit : "1nW";',
+        'pulling_resistance_unit : "1kohm";',
+        "capacitive_load_unit (1, pf);",
+        "nom_voltage : 1.8;",
+        "nom_temperature : 25;",
+        "operating_conditions (tt_025C_1v80) {",
+        "default_operating_conditions : tt_025C_1v80;",
+        "input_threshold_pct_rise : 50;",
+        "output_threshold_pct_fall : 50;",
+        "slew_lower_threshold_pct_rise : 20;",
+        "slew_upper_threshold_pct_fall : 80;",
+        "slew_derate_from_library : 1;",
+        "voltage_map (VPWR, 1.8);",
+        "voltage_map (VGND, 0);",
+        "voltage_map (VPB, 1.8);",
+        "voltage_map (VNB, 0);",
+        'index_1 ("0.01, 0.1");',
+        'index_2 ("0.001, 0.01, 0.1");',
+    ):
+        assert f"  {line}" in text, line
+    assert text.count("lu_table_template (") == 1
+    assert text.count("power_lut_template (") == 1
+
+
+def test_no_path_or_date():
+    text = liberty.write(library())
+    assert not re.search(r"/(tmp|work|home|opt)/", text)
+    assert not re.search(r"\b20\d\d\b", text)
+
+
+# figures
+
+def test_figures_in_library_units():
+    cell = block(liberty.write(library()), "cell (atr_inv_1)")
+    assert "rise_capacitance : 0.0025;" in cell
+    assert "fall_capacitance : 0.0024;" in cell
+    assert "capacitance : 0.0025;" in cell
+    assert "max_capacitance : 0.1;" in cell
+    assert "cell_leakage_power : 0.2501;" in cell
+    assert 'when : "!A";\n      value : 0.0002;' in cell
+    assert 'when : "A";\n      value : 0.5;' in cell
+    rise = block(cell, "cell_rise (")
+    assert '("0.02, 0.06,  0.1", \\' in rise
+    power = block(cell, "fall_power (")
+    assert "-0.001" in power and "-0.01" in power
+
+
+def test_six_significant_digits():
+    values = ((1.234567891e-11, 1e-11, 1e-11), (1e-11, 1e-11, 1e-11))
+    text = liberty.write(library(with_arc(arc(cell_rise=values))))
+    assert "0.0123457" in block(text, "cell_rise (")
+
+
+def test_negative_zero_is_zero():
+    assert liberty.number(-0.0, "x") == "0"
+    assert liberty.number(-1e-20, "x", 1e-12) == "-1e-08"
+
+
+def test_columns_aligned():
+    values = ((1e-11, 2.5e-10, 3e-9), (1.5e-11, 1e-12, 1e-10))
+    text = liberty.write(library(with_arc(arc(cell_fall=values))))
+    rows = re.findall(r'"([^"]*)"', block(text, "cell_fall ("))
+    assert len(rows) == 2
+    commas = [[match.start() for match in re.finditer(",", row)] for row in rows]
+    assert commas[0] == commas[1]
+
+
+def test_order_of_given_figures_does_not_matter():
+    first = library(inverter(), tie(), tap())
+    pins = tuple(reversed(inverter().pins))
+    second = library(tap(), inverter(pins=pins, leakage=(("A", 5e-10), ("!A", 2e-13))), tie())
+    assert liberty.write(first) == liberty.write(second)
+
+
+def test_cell_leakage_is_the_mean():
+    cell = inverter(leakage=(("!A", 1e-10), ("A", 3e-10)))
+    assert cell.cell_leakage == pytest.approx(2e-10)
+    cell = inverter(leakage=(("!A", 3e-10), ("A", 1e-10)))
+    assert cell.cell_leakage == pytest.approx(2e-10)
+
+
+def test_capacitance_is_the_greater_edge():
+    for rise, fall in ((2.5e-15, 2.4e-15), (2.4e-15, 2.5e-15)):
+        pin = liberty.Pin("A", "input", rise_capacitance=rise, fall_capacitance=fall)
+        pins = (pin,) + inverter().pins[1:]
+        text = block(liberty.write(library(inverter(pins=pins))), "pin (A)")
+        assert "\n      capacitance : 0.0025;" in text
+
+
+# cells without arcs
+
+def test_tie_has_functions_and_no_timing():
+    text = block(liberty.write(library()), "cell (atr_conb_1)")
+    assert 'function : "1";' in block(text, "pin (HI)")
+    assert 'function : "0";' in block(text, "pin (LO)")
+    assert "timing" not in text and "capacitance" not in text and "when" not in text
+    assert "cell_leakage_power : 1e-06;" in text
+
+
+def test_tap_has_area_and_pg_pins_only():
+    text = block(liberty.write(library()), "cell (atr_tap_1)")
+    assert "area : 1.5984;" in text
+    assert "pin (" not in text.replace("pg_pin (", "")
+    assert "leakage" not in text
+    for name, pg_type in (("VPWR", "primary_power"), ("VGND", "primary_ground"),
+                          ("VPB", "nwell"), ("VNB", "pwell")):
+        assert f"pg_pin ({name}) {{\n      voltage_name : {name};\n      pg_type : {pg_type};" in text
+
+
+def test_signal_pins_name_their_supplies():
+    text = liberty.write(library())
+    for pin in ("pin (A)", "pin (Y)", "pin (HI)", "pin (LO)"):
+        group = block(text, pin)
+        assert 'related_power_pin : "VPWR";' in group
+        assert 'related_ground_pin : "VGND";' in group
+
+
+# refusals
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None])
+def test_table_figure_that_is_not_finite(bad):
+    values = ((1e-11, bad, 1e-11), (1e-11, 1e-11, 1e-11))
+    cell = with_arc(arc(rise_transition=values))
+    with pytest.raises(liberty.LibertyError, match="atr_inv_1.*tt.*rise_transition"):
+        liberty.write(library(cell))
+
+
+def test_table_of_the_wrong_shape():
+    values = ((1e-11, 1e-11), (1e-11, 1e-11))
+    cell = with_arc(arc(cell_rise=values))
+    with pytest.raises(liberty.LibertyError, match="not 2 by 3"):
+        liberty.write(library(cell))
+
+
+def test_missing_table():
+    broken = arc()
+    timing = dict(broken.timing)
+    del timing["fall_transition"]
+    cell = with_arc(replace(broken, timing=timing))
+    with pytest.raises(liberty.LibertyError, match="no fall_transition"):
+        liberty.write(library(cell))
+
+
+def test_unknown_sense():
+    cell = with_arc(arc(sense="unate"))
+    with pytest.raises(liberty.LibertyError, match="timing_sense"):
+        liberty.write(library(cell))
+
+
+@pytest.mark.parametrize("value, fails", [
+    ( 0.0,   True),
+    (-1e-18, True),
+    ( None,  True),
+    ( 1e-30, False),
+])
+def test_capacitance_must_be_positive(value, fails):
+    pins = (replace(inverter().pins[0], fall_capacitance=value),) + inverter().pins[1:]
+    if fails:
+        with pytest.raises(liberty.LibertyError, match="pin A fall_capacitance"):
+            liberty.write(library(inverter(pins=pins)))
+    else:
+        assert "fall_capacitance : 1e-18;" in liberty.write(library(inverter(pins=pins)))
+
+
+@pytest.mark.parametrize("value, fails", [
+    ( 0.0,   True),
+    (-1e-12, True),
+    ( 1e-30, False),
+])
+def test_leakage_must_be_positive(value, fails):
+    cell = inverter(leakage=(("!A", value), ("A", 5e-10)))
+    if fails:
+        with pytest.raises(liberty.LibertyError, match="leakage when !A"):
+            liberty.write(library(cell))
+    else:
+        assert "value : 1e-21;" in liberty.write(library(cell))
+
+
+def test_area_must_be_positive():
+    with pytest.raises(liberty.LibertyError, match="atr_tap_1.*area"):
+        liberty.write(library(replace(tap(), area=0.0)))
+
+
+# readers
+
+def test_opensta_reads_with_no_warning(tmp_path):
+    path = tmp_path / "atr__tt_025C_1v80.lib"
+    path.write_text(liberty.write(library()))
+    script = tmp_path / "read.tcl"
+    script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    assert result.returncode == 0, text
+    assert not re.search(r"(?im)^\[?(warning|error)", text), text
+    assert "CELLS 3" in text, text
+
+
+def test_yosys_reads(tmp_path):
+    path = tmp_path / "atr__tt_025C_1v80.lib"
+    path.write_text(liberty.write(library()))
+    command = ["yosys", "-q", "-p", f'read_liberty -lib "{path}"']
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

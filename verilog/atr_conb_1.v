@@ -1,0 +1,27 @@
+// ---------------------------------------------------------------------------
+// atr_conb_1.v -- generated from the Liberty by make verilog (atrail.verilog)
+// ---------------------------------------------------------------------------
+// Liberty build/lib/atr__tt_025C_1v80.lib, library atr__tt_025C_1v80
+
+`timescale 1ns/1ps
+
+`celldefine
+module atr_conb_1 (
+    HI, LO
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output HI;
+    output LO;
+`ifdef USE_POWER_PINS
+    inout  VPWR;
+    inout  VGND;
+    inout  VPB;
+    inout  VNB;
+`endif
+
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`endcelldefine
