@@ -1,0 +1,76 @@
+# ---------------------------------------------------------------------------
+# Makefile -- build, characterise and sign off the Atrail library
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+CELLS   := $(shell $(PYTHON) -m atrail.flow cells)
+CORNERS := tt ss
+TYPICAL := build/lib/atr__tt_025C_1v80.lib
+STAGE   := $(PYTHON) -m atrail.stage
+
+.PHONY: all build template netlist layout extract lib verilog views summary compare \
+        test signoff pending check clean
+
+# main job: rebuild, write the committed views, print the summary
+all: build views summary compare
+
+build: template netlist layout extract lib verilog
+
+template:
+	$(PYTHON) -m atrail.template tech/template.tcl
+
+netlist:
+	$(STAGE) netlist $(PYTHON) -m atrail.flow netlist $(CELLS)
+
+layout: template
+	$(STAGE) layout $(PYTHON) -m atrail.flow layout $(CELLS)
+
+extract: netlist layout
+	$(STAGE) extract signoff extract signoff/atr.toml $(CELLS)
+
+lib: extract
+	$(STAGE) characterise $(PYTHON) -m atrail.characterise -j $(JOBS) \
+	    $(addprefix --corner ,$(CORNERS)) --out build/lib $(CELLS)
+
+verilog: lib
+	$(STAGE) verilog $(PYTHON) -m atrail.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+
+views:
+	mkdir -p lef lib verilog
+	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
+	cp build/lib/atr__*.lib lib/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
+
+summary:
+	$(PYTHON) -m atrail.summary --lib lib/atr__tt_025C_1v80.lib $(CELLS)
+
+# atr_inv_1 against the kit's inverter in one fan-out-of-four bench
+KIT_INVERTER := sky130_fd_sc_hd__inv_1
+
+compare: extract
+	signoff extract signoff/atr.toml $(KIT_INVERTER)
+	$(PYTHON) -m atrail.fo4 --corner tt atr_inv_1 $(KIT_INVERTER)
+	$(PYTHON) -m atrail.fo4 --corner ss atr_inv_1 $(KIT_INVERTER)
+
+# test command: rebuild into build/, run the tests and the sign-off
+check:
+	rm -f build/stages.txt
+	$(MAKE) build
+	$(MAKE) test
+	$(MAKE) signoff
+	$(MAKE) pending
+	@echo "stage times (build/stages.txt):"
+	@cat build/stages.txt
+
+test:
+	$(STAGE) pytest $(PYTHON) -m pytest -q tests
+
+signoff:
+	$(STAGE) signoff signoff run signoff/atr.toml
+
+pending:
+	@echo "signoff/pending (open items):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
