@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KINDS = ("static", "tie", "tap", "fill")
+FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S)")
 SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
 
 
@@ -59,7 +60,10 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
     inputs = tuple(data.get("inputs", ()))
     outputs = dict(data.get("outputs", {}))
     for function in outputs.values():
-        unknown = set(re.findall(r"[A-Za-z_][A-Za-z_0-9]*", function)) - set(inputs)
+        try:
+            unknown = pins_of(parse_function(function)) - set(inputs)
+        except FunctionError as error:
+            raise CellError(f"cell {name}: {path}: {error}") from None
         if unknown:
             raise CellError(f"cell {name}: {path}: function {function!r} "
                             f"names {', '.join(sorted(unknown))}, which is no input")
@@ -71,18 +75,104 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
     return Cell(name, kind, inputs, outputs, width, height)
 
 
+# Liberty functions
+
+class FunctionError(ValueError):
+    pass
+
+
+def parse_function(text: str):
+    """Expression tree of a Liberty function: ! ' ^ & * space | + ( ) 0 1."""
+    tokens = FUNCTION_TOKEN.findall(text)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ""
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        left = both()
+        while peek() in ("|", "+"):
+            take()
+            left = ("or", left, both())
+        return left
+
+    def both():
+        left = differ()
+        while peek() in ("&", "*") or starts_operand(peek()):
+            if peek() in ("&", "*"):
+                take()
+            left = ("and", left, differ())
+        return left
+
+    def differ():
+        left = unary()
+        while peek() == "^":
+            take()
+            left = ("xor", left, unary())
+        return left
+
+    def unary():
+        if peek() == "!":
+            take()
+            return ("not", unary())
+        operand = primary()
+        while peek() == "'":
+            take()
+            operand = ("not", operand)
+        return operand
+
+    def primary():
+        token = take() if peek() else ""
+        if token == "(":
+            inner = either()
+            if peek() != ")":
+                raise FunctionError(f"unbalanced parentheses in function {text!r}")
+            take()
+            return inner
+        if token in ("0", "1"):
+            return ("const", int(token))
+        if re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*", token):
+            return ("pin", token)
+        raise FunctionError(f"unexpected {token or 'end'!r} in function {text!r}")
+
+    tree = either()
+    if position != len(tokens):
+        raise FunctionError(f"unexpected {tokens[position]!r} in function {text!r}")
+    return tree
+
+
+def starts_operand(token: str) -> bool:
+    return token in ("(", "!") or bool(re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*|[01]", token))
+
+
+def pins_of(tree) -> set[str]:
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(pins_of(operand) for operand in tree[1:]))
+
+
+def value(tree, state: dict[str, int]) -> int:
+    kind = tree[0]
+    if kind == "pin":
+        return state[tree[1]]
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return 1 - value(tree[1], state)
+    left, right = value(tree[1], state), value(tree[2], state)
+    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+
+
 def evaluate(function: str, state: dict[str, int]) -> int:
-    """Value of a Liberty function (! & | ^, parentheses, 0, 1)."""
-    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-    tokens = re.findall(r"[A-Za-z_][A-Za-z_0-9]*|[01()^]|\S", expression)
-    python = []
-    for token in tokens:
-        if token in ("not", "and", "or", "(", ")", "0", "1"):
-            python.append(token)
-        elif token == "^":
-            python.append("!=")
-        elif token in state:
-            python.append(str(state[token]))
-        else:
-            raise CellError(f"cannot evaluate {function!r}: unknown token {token!r}")
-    return int(bool(eval(" ".join(python), {"__builtins__": {}}, {})))
+    """Value of a Liberty function in one input state."""
+    try:
+        return value(parse_function(function), state)
+    except KeyError as error:
+        raise CellError(f"cannot evaluate {function!r}: no value for {error.args[0]}") from None

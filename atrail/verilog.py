@@ -11,112 +11,17 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from atrail import cells, corners, libread
+from atrail.cells import FunctionError, parse_function, pins_of
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBERTY = ROOT / "lib" / corners.corner("tt").liberty
 OUT = Path("build/verilog")
 TYPICAL = corners.corner("tt").label
-FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S)")
 OPERATORS = {"and": " & ", "or": " | ", "xor": " ^ "}
 
 
 class VerilogError(RuntimeError):
     pass
-
-
-# Liberty functions
-
-class FunctionError(ValueError):
-    pass
-
-
-def parse_function(text: str):
-    """Expression tree of a Liberty function: ! ' ^ & * space | + ( ) 0 1."""
-    tokens = FUNCTION_TOKEN.findall(text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else ""
-
-    def take():
-        nonlocal position
-        position += 1
-        return tokens[position - 1]
-
-    def either():
-        left = both()
-        while peek() in ("|", "+"):
-            take()
-            left = ("or", left, both())
-        return left
-
-    def both():
-        left = differ()
-        while peek() in ("&", "*") or starts_operand(peek()):
-            if peek() in ("&", "*"):
-                take()
-            left = ("and", left, differ())
-        return left
-
-    def differ():
-        left = unary()
-        while peek() == "^":
-            take()
-            left = ("xor", left, unary())
-        return left
-
-    def unary():
-        if peek() == "!":
-            take()
-            return ("not", unary())
-        operand = primary()
-        while peek() == "'":
-            take()
-            operand = ("not", operand)
-        return operand
-
-    def primary():
-        token = take() if peek() else ""
-        if token == "(":
-            inner = either()
-            if peek() != ")":
-                raise FunctionError(f"unbalanced parentheses in function {text!r}")
-            take()
-            return inner
-        if token in ("0", "1"):
-            return ("const", int(token))
-        if re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*", token):
-            return ("pin", token)
-        raise FunctionError(f"unexpected {token or 'end'!r} in function {text!r}")
-
-    tree = either()
-    if position != len(tokens):
-        raise FunctionError(f"unexpected {tokens[position]!r} in function {text!r}")
-    return tree
-
-
-def starts_operand(token: str) -> bool:
-    return token in ("(", "!") or bool(re.fullmatch(r"[A-Za-z_][A-Za-z_0-9]*|[01]", token))
-
-
-def pins_of(tree) -> set[str]:
-    if tree[0] == "pin":
-        return {tree[1]}
-    if tree[0] == "const":
-        return set()
-    return set().union(*(pins_of(operand) for operand in tree[1:]))
-
-
-def evaluate(tree, state: dict[str, int]) -> int:
-    kind = tree[0]
-    if kind == "pin":
-        return state[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], state)
-    left, right = evaluate(tree[1], state), evaluate(tree[2], state)
-    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
 
 
 def expression(tree, parent: str | None = None) -> str:
@@ -188,7 +93,7 @@ def load(name: str, library: libread.Library, root: Path = ROOT) -> Model:
         reference = parse_function(described)
         for values in itertools.product((0, 1), repeat=len(description.inputs)):
             state = dict(zip(description.inputs, values))
-            if evaluate(tree, state) != evaluate(reference, state):
+            if cells.value(tree, state) != cells.value(reference, state):
                 fail(f"function {pin} = {text!r} differs from the description's {described!r} "
                      f"at {state}")
         outputs[pin] = tree

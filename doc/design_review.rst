@@ -11,7 +11,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and who worked concrete cases through it. A second
-review of the plan later added cases C1 and C2. The table below keeps each
+review of the plan later added cases C1 and C2, and the probe rows P1 and P2
+come from simulations of the kit. The table below keeps each
 finding with its failing case, its severity, the fix and the test or run that
 covers it. Where that test comes with a later part of the library, the row names
 the part, and the part is on the pending list until it lands.
@@ -111,6 +112,18 @@ the part, and the part is on the pending list until it lands.
      - The pair balance check compares the extracted capacitance of every
        declared net pair within 2% or 0.1 fF.
      - The inner-imbalance fault, which comes with the pair balance check.
+   * - P2
+     - Under the kit's mc section, ngspice 45 draws the process parameters
+       again for every device instance, not once a run. Five inverter copies
+       in one mc run gave five different delays, and 30 copies in one run
+       spread nearly as much as 30 runs of one copy (0.57 ps against 0.72 ps
+       of fall delay). A study that takes one mc run as one global process
+       sample would mix global and local variation.
+     - medium
+     - The study states what an mc run varies and draws its global samples
+       accordingly. The include comparison of tests/test_models.py keeps one
+       run per seed, which holds under either behaviour.
+     - Not built yet: the mismatch study carries it in its pending row.
    * - C1
      - A SABL gate drives the flip-flop's D. In the rising-edge form the next
        state is taken when CLK rises, while D is still the spacer, so Q never

@@ -12,7 +12,9 @@ import pytest
 
 from atrail import verilog
 from atrail.libread import Table, read
-from atrail.verilog import VerilogError, entry, evaluate, expression, greatest, parse_function
+from atrail.cells import FunctionError, parse_function
+from atrail.cells import value as evaluate
+from atrail.verilog import VerilogError, entry, expression, greatest
 
 CASES = Path(__file__).parent / "cases" / "verilog"
 CELLS = CASES / "atr_cells.lib"
@@ -137,7 +139,7 @@ def test_function_expression():
 
 @pytest.mark.parametrize("function", ["(A", "A &", "A # B", ""])
 def test_function_unreadable(function):
-    with pytest.raises(verilog.FunctionError):
+    with pytest.raises(FunctionError):
         parse_function(function)
 
 

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# test_cells.py -- cell descriptions and Liberty functions
+# ---------------------------------------------------------------------------
+import shutil
+from pathlib import Path
+
+import pytest
+
+from atrail import cells
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.mark.parametrize("function, names, table", [
+    ("!A", ("A",), {(0,): 1, (1,): 0}),
+    ("A ^ B", ("A", "B"), {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("!(A & B)", ("A", "B"), {(0, 0): 1, (0, 1): 1, (1, 0): 1, (1, 1): 0}),
+    ("A_N | B_N", ("A_N", "B_N"), {(0, 0): 0, (0, 1): 1, (1, 0): 1, (1, 1): 1}),
+])
+def test_functions(function, names, table):
+    for values, expected in table.items():
+        assert cells.evaluate(function, dict(zip(names, values))) == expected
+
+
+def test_xor_binds_tighter_than_or():
+    assert cells.evaluate("A | B ^ C", {"A": 0, "B": 1, "C": 1}) == 0
+    assert cells.evaluate("A | B ^ C", {"A": 1, "B": 1, "C": 1}) == 1
+
+
+def test_function_with_an_unknown_pin_fails():
+    with pytest.raises(cells.CellError, match="no value for B"):
+        cells.evaluate("A & B", {"A": 1})
+
+
+def test_inverter_description():
+    cell = cells.load("atr_inv_1")
+    assert cell.inputs == ("A",) and cell.outputs == {"Y": "!A"}
+    assert cell.area == pytest.approx(0.96 * 3.33)
+    assert list(cell.states()) == [{"A": 0}, {"A": 1}]
+
+
+def project(tmp_path, text):
+    folder = tmp_path / "cells" / "atr_inv_1"
+    folder.mkdir(parents=True)
+    (folder / "atr_inv_1.toml").write_text(text)
+    (tmp_path / "lef").mkdir()
+    shutil.copy(ROOT / "lef" / "atr_inv_1.lef", tmp_path / "lef")
+    return tmp_path
+
+
+@pytest.mark.parametrize("text, message", [
+    ('kind = "nokit"\ninputs = ["A"]\n[outputs]\nY = "!A"\n', "kind 'nokit'"),
+    ('kind = "static"\ninputs = ["A"]\n[outputs]\nY = "!B"\n', "names B, which is no input"),
+    ('kind = "static"\ninputs = ["A"]\n[outputs]\nY = "!(A"\n', "unbalanced"),
+    ('kind = "static"\ninputs = ["A"\n', "atr_inv_1.toml"),
+])
+def test_garbled_description_fails(tmp_path, text, message):
+    root = project(tmp_path, text)
+    with pytest.raises(cells.CellError, match=message):
+        cells.load("atr_inv_1", root=root)
+
+
+def test_missing_description_fails(tmp_path):
+    with pytest.raises(cells.CellError, match="cell atr_none_1: no description"):
+        cells.load("atr_none_1", root=tmp_path)
+
+
+def test_missing_lef_fails(tmp_path):
+    root = project(tmp_path, 'kind = "static"\ninputs = ["A"]\n[outputs]\nY = "!A"\n')
+    (root / "lef" / "atr_inv_1.lef").unlink()
+    with pytest.raises(cells.CellError, match="no LEF"):
+        cells.load("atr_inv_1", root=root)

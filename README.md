@@ -10,10 +10,12 @@ characterised by the project's own ngspice runs on that extracted netlist.
 
 This release holds the row template and the first row cells.
 
-| cell       | kind   | function                     | size (um)    |
-|------------|--------|------------------------------|--------------|
-| atr_inv_1  | static | Y = !A                       | 0.96 x 3.33  |
-| atr_conb_1 | tie    | HI = 1, LO = 0               | 1.44 x 3.33  |
+The cells of this release are listed below.
+
+| cell       | kind   | function                              | size (um)   |
+|------------|--------|---------------------------------------|-------------|
+| atr_inv_1  | static | Y = !A                                | 0.96 x 3.33 |
+| atr_conb_1 | tie    | HI = 1, LO = 0                        | 1.44 x 3.33 |
 | atr_tap_1  | tap    | ties nwell to VPWR, substrate to VGND | 0.48 x 3.33 |
 
 The datasheet (doc/datasheet.rst) gives the template, the pins and the measured
@@ -45,6 +47,8 @@ everything that failed is on the pending list (signoff/pending), and no release
 is cut while that list holds a row.
 
 ## Layout of the repository
+
+The folders follow the flow.
 
 | folder          | holds                                                       |
 |-----------------|-------------------------------------------------------------|
