@@ -458,11 +458,17 @@ def characterise(chosen: list[cells.Cell], corner: corners.Corner, extracted: Pa
     return liberty.Library(corner, SLEWS, LOADS, tuple(figures))
 
 
+def describe(names: list[str], build: Path = BUILD, root: Path = ROOT) -> list[cells.Cell]:
+    """Cell descriptions, sized by the LEF of this build, not the committed one."""
+    return [cells.load(name, root=root, lef=build / "lef" / f"{name}.lef")
+            for name in sorted(set(names))]
+
+
 def characterise_corners(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
                          workers: int | None = None, root: Path = ROOT,
                          notes: list[str] | None = None) -> list[liberty.Library]:
     """Corners side by side, each with its share of the workers."""
-    described = [cells.load(name, root=root) for name in sorted(set(names))]
+    described = describe(names, build, root)
     workers = max(1, workers or os.cpu_count() or 1)
     share = max(1, workers // len(chosen))
     with ThreadPoolExecutor(max_workers=min(len(chosen), workers)) as pool:

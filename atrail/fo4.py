@@ -4,11 +4,10 @@
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
-from atrail import models, spice
+from atrail import characterise, models, spice
 from atrail.corners import corner as find_corner
 
 PERIOD_NS = 2.0
@@ -21,13 +20,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def port_order(netlist: Path, cell: str) -> list[str]:
-    if not netlist.exists():
-        raise BenchError(f"cell {cell}: no extracted netlist {netlist}")
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text(), re.M)
-    if not match:
-        raise BenchError(f"cell {cell}: no .subckt line in {netlist}")
-    ports = match.group(1).split()
+def port_order(netlist: Path, cell: str, corner: str) -> list[str]:
+    ports = characterise.subckt_ports(cell, corner, netlist)
     missing = [port for port in PORTS if port not in ports]
     if missing:
         raise BenchError(f"cell {cell}: {netlist} has no port {', '.join(missing)}")
@@ -41,7 +35,7 @@ def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> st
 def deck(cell: str, netlist: Path, corner_name: str) -> str:
     """An inverter driven by a fan-out-of-four stage and loaded by four copies."""
     corner = find_corner(corner_name)
-    ports = port_order(netlist, cell)
+    ports = port_order(netlist, cell, corner.name)
     bench = {"VPWR": "vdd", "VGND": "0", "VPB": "vdd", "VNB": "0"}
     dut = {"VPWR": "vdut", "VGND": "0", "VPB": "vdut", "VNB": "0"}
     lines = [
@@ -133,7 +127,8 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         table = measure(args.cells, args.corner, args.extracted, args.out / "runs", args.jobs)
-    except (BenchError, spice.SpiceError, ValueError, FileNotFoundError) as error:
+    except (BenchError, characterise.CharacteriseError, spice.SpiceError, ValueError,
+            FileNotFoundError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     text = format_table(table, args.corner)

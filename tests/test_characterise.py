@@ -408,3 +408,17 @@ def test_leakage_of_each_state(inverter_tt, tmp_path):
     assert leakage["A"] == pytest.approx(found["A"], rel=0.01)
     assert leakage["A"] > 10 * leakage["!A"]
     assert inverter_tt[0].cells[0].cell_leakage == pytest.approx((found["A"] + found["!A"]) / 2, rel=0.01)
+
+
+def test_size_comes_from_the_build(tmp_path):
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    text = (ROOT / "lef" / "atr_inv_1.lef").read_text()
+    (lef / "atr_inv_1.lef").write_text(text.replace("SIZE 0.960 BY 3.330", "SIZE 1.440 BY 3.330"))
+    (cell,) = characterise.describe(["atr_inv_1"], tmp_path)
+    assert cell.width == 1.44
+
+
+def test_no_built_lef(tmp_path):
+    with pytest.raises(cells.CellError, match="no LEF"):
+        characterise.describe(["atr_inv_1"], tmp_path)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from atrail import fo4, libread
+from atrail import characterise, fo4, libread
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
@@ -61,7 +61,7 @@ def test_inverter_matches_its_liberty(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(fo4.BenchError, match="cell atr_none_1: no extracted netlist"):
+    with pytest.raises(characterise.CharacteriseError, match="cell atr_none_1, corner tt: no extracted netlist"):
         fo4.deck("atr_none_1", tmp_path / "atr_none_1.spice", "tt")
 
 
