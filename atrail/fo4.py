@@ -32,6 +32,17 @@ def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> st
     return f"X{name} " + " ".join(nets[port] for port in ports) + f" {cell}"
 
 
+def fanout(cell: str, ports: list[str], bench: dict, node: str, name: str, count: int = 3) -> list[str]:
+    """Copies on a node besides the next stage, each loaded by four more."""
+    lines = []
+    for index in range(count):
+        lines.append(instance(f"{name}_side{index}", cell, ports, {**bench, "A": node, "Y": f"{name}_s{index}"}))
+        for far in range(4):
+            lines.append(instance(f"{name}_far{index}_{far}", cell, ports,
+                                  {**bench, "A": f"{name}_s{index}", "Y": f"{name}_f{index}_{far}"}))
+    return lines
+
+
 def deck(cell: str, netlist: Path, corner_name: str) -> str:
     """An inverter driven by a fan-out-of-four stage and loaded by four copies."""
     corner = find_corner(corner_name)
@@ -50,16 +61,15 @@ def deck(cell: str, netlist: Path, corner_name: str) -> str:
         f"{PERIOD_NS / 2 - EDGE_PS / 1000}n {PERIOD_NS}n)",
     ]
 
-    # shaping stage, the device under test, its four loads and theirs
-    lines.append(instance("shape", cell, ports, {**bench, "A": "in", "Y": "a"}))
-    for index in range(3):
-        lines.append(instance(f"side{index}", cell, ports, {**bench, "A": "in", "Y": f"s{index}"}))
+    # Two shaping stages in front of the device under test.  Every stage drives
+    # four copies and every copy drives four more, so the edge at a is shaped
+    # and loaded as the edge at y is, Miller charge of the next stage included.
+    lines.append(instance("first", cell, ports, {**bench, "A": "in", "Y": "pre"}))
+    lines += fanout(cell, ports, bench, "pre", "first")
+    lines.append(instance("shape", cell, ports, {**bench, "A": "pre", "Y": "a"}))
+    lines += fanout(cell, ports, bench, "a", "shape")
     lines.append(instance("dut", cell, ports, {**dut, "A": "a", "Y": "y"}))
-    for index in range(4):
-        lines.append(instance(f"load{index}", cell, ports, {**bench, "A": "y", "Y": f"l{index}"}))
-        for far in range(4):
-            lines.append(instance(f"far{index}_{far}", cell, ports,
-                                  {**bench, "A": f"l{index}", "Y": f"f{index}_{far}"}))
+    lines += fanout(cell, ports, bench, "y", "dut", count=4)
 
     half = corner.vdd / 2
     start, stop = PERIOD_NS, 2 * PERIOD_NS
@@ -71,10 +81,16 @@ def deck(cell: str, netlist: Path, corner_name: str) -> str:
         f"meas tran charge integ i(Vdut) from={start}n to={stop}n",
         f"meas tran slew_rise trig v(a) val={0.2 * corner.vdd} rise=2 targ v(a) val={0.8 * corner.vdd} rise=2",
         f"meas tran slew_fall trig v(a) val={0.8 * corner.vdd} fall=2 targ v(a) val={0.2 * corner.vdd} fall=2",
+        f"meas tran out_rise trig v(y) val={0.2 * corner.vdd} rise=2 targ v(y) val={0.8 * corner.vdd} rise=2",
+        f"meas tran out_fall trig v(y) val={0.8 * corner.vdd} fall=2 targ v(y) val={0.2 * corner.vdd} fall=2",
         "let slew_rise_ps = slew_rise * 1e12",
         "let slew_fall_ps = slew_fall * 1e12",
+        "let out_rise_ps = out_rise * 1e12",
+        "let out_fall_ps = out_fall * 1e12",
         'echo "@ input_slew_rise_ps $&slew_rise_ps"',
         'echo "@ input_slew_fall_ps $&slew_fall_ps"',
+        'echo "@ output_slew_rise_ps $&out_rise_ps"',
+        'echo "@ output_slew_fall_ps $&out_fall_ps"',
         f"let energy = -charge * {corner.vdd} * 1e15",
         "let tplh_ps = tplh * 1e12",
         "let tphl_ps = tphl * 1e12",
@@ -90,7 +106,8 @@ def deck(cell: str, netlist: Path, corner_name: str) -> str:
 def measure(cells: list[str], corner_name: str, extracted: Path, runs: Path,
             workers: int | None = None) -> dict[str, dict[str, float]]:
     jobs = [spice.Job(f"fo4_{cell}_{corner_name}", deck(cell, extracted / f"{cell}.spice", corner_name),
-                      cell, corner_name, ("tplh_ps", "tphl_ps", "cycle_energy_fj"))
+                      cell, corner_name, ("tplh_ps", "tphl_ps", "cycle_energy_fj", "input_slew_rise_ps",
+                                          "input_slew_fall_ps", "output_slew_rise_ps", "output_slew_fall_ps"))
             for cell in cells]
     results = spice.run_pool(jobs, runs, workers)
     table = {}

@@ -6,35 +6,29 @@ from pathlib import Path
 import pytest
 
 from atrail import characterise, fo4, libread
+from atrail.between import interpolate
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = ROOT / "lib" / "atr__tt_025C_1v80.lib"
 
 
-def interpolate(table: libread.Table, slew: float, load: float) -> float:
-    """Bilinear reading of a 5 by 5 table inside its index range."""
-    def bracket(index, value):
-        assert index[0] <= value <= index[-1], (value, index)
-        for low in range(len(index) - 1):
-            if value <= index[low + 1]:
-                return low, (value - index[low]) / (index[low + 1] - index[low])
-    row, u = bracket(table.index_1, slew)
-    column, v = bracket(table.index_2, load)
-    corners = [[table.at(row + i, column + j) for j in (0, 1)] for i in (0, 1)]
-    return ((1 - u) * (1 - v) * corners[0][0] + (1 - u) * v * corners[0][1]
-            + u * (1 - v) * corners[1][0] + u * v * corners[1][1])
+@pytest.fixture(scope="module")
+def bench_tt(tmp_path_factory):
+    if not (EXTRACTED / "atr_inv_1.spice").is_file():
+        pytest.fail(f"no {EXTRACTED / 'atr_inv_1.spice'}: run make build")
+    runs = tmp_path_factory.mktemp("fo4")
+    return fo4.measure(["atr_inv_1"], "tt", EXTRACTED, runs, workers=1)["atr_inv_1"]
 
 
-def test_interpolate_corners_and_middle():
-    table = libread.Table("cell_rise", "t", ((0.0, 1.0), (0.0, 2.0)), (0.0, 2.0, 10.0, 12.0))
-    assert interpolate(table, 0.0, 0.0) == 0.0
-    assert interpolate(table, 1.0, 2.0) == 12.0
-    assert interpolate(table, 0.5, 1.0) == pytest.approx(6.0)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_input_edge_is_a_fan_out_of_four_edge(bench_tt, edge):
+    given, made = bench_tt[f"input_slew_{edge}_ps"], bench_tt[f"output_slew_{edge}_ps"]
+    assert given == pytest.approx(made, rel=0.25)
 
 
-def test_inverter_matches_its_liberty(tmp_path):
-    table = fo4.measure(["atr_inv_1"], "tt", EXTRACTED, tmp_path, workers=1)["atr_inv_1"]
+def test_inverter_matches_its_liberty(bench_tt):
+    table = bench_tt
     library = libread.read(TYPICAL)
     cell = library.cell("atr_inv_1")
     pin_a = cell.child("pin", "A")
@@ -49,15 +43,15 @@ def test_inverter_matches_its_liberty(tmp_path):
     # a rising input gives a falling output
     rise = interpolate(timing.lookup("cell_rise"), table["input_slew_fall_ps"] / 1000, load) * 1000
     fall = interpolate(timing.lookup("cell_fall"), table["input_slew_rise_ps"] / 1000, load) * 1000
-    assert table["tplh_ps"] == pytest.approx(rise, rel=0.2)
-    assert table["tphl_ps"] == pytest.approx(fall, rel=0.2)
+    assert table["tplh_ps"] == pytest.approx(rise, rel=0.05)
+    assert table["tphl_ps"] == pytest.approx(fall, rel=0.05)
     assert (table["tplh_ps"] > table["tphl_ps"]) == (rise > fall)
 
     # one cycle draws both internal energies and charges the load once
     internal = (interpolate(power.lookup("rise_power"), table["input_slew_fall_ps"] / 1000, load)
                 + interpolate(power.lookup("fall_power"), table["input_slew_rise_ps"] / 1000, load))
     hand = internal * library.energy_unit * 1e15 + load * library.capacitance_unit * vdd**2 * 1e15
-    assert table["cycle_energy_fj"] == pytest.approx(hand, rel=0.1)
+    assert table["cycle_energy_fj"] == pytest.approx(hand, rel=0.01)
 
 
 def test_missing_netlist_fails(tmp_path):
