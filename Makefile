@@ -8,21 +8,27 @@ CORNERS := tt ss
 TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
-.PHONY: all build template netlist layout extract lib verilog views summary compare \
-        test signoff pending check clean
+.PHONY: all build template tech netlist layout extract lib verilog between views summary \
+        compare test signoff pending check clean
 
-# main job: rebuild, write the committed views, print the summary
-all: build views summary compare
+# main job: refresh the template, rebuild, write the committed views, print the summary
+all: template build views summary compare
 
-build: template netlist layout extract lib verilog
+build: tech netlist layout extract lib verilog
 
+# committed procedures, refreshed by make alone
 template:
 	$(PYTHON) -m atrail.template tech/template.tcl
+
+# The check builds its own copy, which [[rebuilt]] holds equal to the committed
+# one, so make check never rewrites a tracked file.
+tech:
+	$(PYTHON) -m atrail.template build/tech/template.tcl
 
 netlist:
 	$(STAGE) netlist $(PYTHON) -m atrail.flow netlist $(CELLS)
 
-layout: template
+layout:
 	$(STAGE) layout $(PYTHON) -m atrail.flow layout $(CELLS)
 
 extract: netlist layout
@@ -34,6 +40,11 @@ lib: extract
 
 verilog: lib
 	$(STAGE) verilog $(PYTHON) -m atrail.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
+
+# each table read between grid points against ngspice
+between:
+	$(STAGE) between $(PYTHON) -m atrail.between -j $(JOBS) \
+	    $(addprefix --corner ,$(CORNERS)) $(CELLS)
 
 views:
 	mkdir -p lef lib verilog
@@ -56,6 +67,7 @@ compare: extract
 check:
 	rm -f build/stages.txt
 	$(MAKE) build
+	$(MAKE) between
 	$(MAKE) test
 	$(MAKE) signoff
 	$(MAKE) pending

@@ -22,9 +22,9 @@ BUILD = Path("build")
 EXTRACTED = BUILD / "extracted"
 RUNS = BUILD / "characterise"
 
-# grid, in s and F
-SLEWS = (0.01e-9, 0.04e-9, 0.12e-9, 0.4e-9, 1.5e-9)
-LOADS = (0.0005e-12, 0.0016e-12, 0.005e-12, 0.016e-12, 0.05e-12)
+# grid, in s and F: seven geometric steps over each range, as the kit's tables
+SLEWS = (0.01e-9, 0.02305e-9, 0.05313e-9, 0.1225e-9, 0.2823e-9, 0.6507e-9, 1.5e-9)
+LOADS = (0.0005e-12, 0.001077e-12, 0.002321e-12, 0.005e-12, 0.01077e-12, 0.02321e-12, 0.05e-12)
 
 # edges and windows
 RAMP_PER_SLEW = liberty.SLEW_DERATE / ((liberty.SLEW_UPPER - liberty.SLEW_LOWER) / 100)
@@ -135,8 +135,8 @@ def sides(cell: cells.Cell) -> list[Side]:
     return found
 
 
-def windows() -> list[float]:
-    return [slew * RAMP_PER_SLEW + SETTLE + SETTLE_RESISTANCE * load for slew in SLEWS for load in LOADS]
+def windows(slews=SLEWS, loads=LOADS) -> list[float]:
+    return [slew * RAMP_PER_SLEW + SETTLE + SETTLE_RESISTANCE * load for slew in slews for load in loads]
 
 
 # decks
@@ -152,9 +152,11 @@ def preamble(title: str, corner: corners.Corner, path: Path) -> list[str]:
     ]
 
 
-def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path) -> str:
+def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path,
+             slews=SLEWS, loads=LOADS) -> str:
+    """One arc over every point of a grid, which is the table's unless given."""
     vdd = corner.vdd
-    loads = {output: LOADS[0] for output in cell.outputs} | {side.output: None}
+    other_loads = {output: LOADS[0] for output in cell.outputs} | {side.output: None}
     lines = preamble(f"* {cell.name} arc {side.pin} to {side.output} when {side.text}, {corner.label}",
                      corner, path)
     lines += [
@@ -166,7 +168,7 @@ def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path) -
     lines += [f"vin_{name.lower()} {node(name)} 0 {vdd * value:g}" for name, value in side.state]
     lines.append(f"xcell {' '.join(port_nodes(cell, corner.name, path))} {cell.name}")
     lines += [f"cload_{name.lower()} {node(name)} 0 " + ("{load}" if load is None else f"{load:g}")
-              for name, load in sorted(loads.items())]
+              for name, load in sorted(other_loads.items())]
 
     source, output = f"vin_{side.pin.lower()}", f"v({node(side.output)})"
     edges = []
@@ -190,16 +192,16 @@ def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path) -
         f"let half = {vdd * liberty.DELAY_THRESHOLD / 100:g}",
         f"let lower = {vdd * liberty.SLEW_LOWER / 100:g}",
         f"let upper = {vdd * liberty.SLEW_UPPER / 100:g}",
-        "compose ramps values " + " ".join(f"{slew * RAMP_PER_SLEW:.6g}" for slew in SLEWS),
-        "compose loads values " + " ".join(f"{load:.6g}" for load in LOADS),
-        "compose windows values " + " ".join(f"{window:.6g}" for window in windows()),
+        "compose ramps values " + " ".join(f"{slew * RAMP_PER_SLEW:.6g}" for slew in slews),
+        "compose loads values " + " ".join(f"{load:.6g}" for load in loads),
+        "compose windows values " + " ".join(f"{window:.6g}" for window in windows(slews, loads)),
         "let i = 0",
-        f"while i < {len(SLEWS)}",
+        f"while i < {len(slews)}",
         "  let j = 0",
-        f"  while j < {len(LOADS)}",
+        f"  while j < {len(loads)}",
         "    let ramp = ramps[i]",
         "    let loading = loads[j]",
-        f"    let window = windows[i * {len(LOADS)} + j]",
+        f"    let window = windows[i * {len(loads)} + j]",
         "    let second = start + window",
         "    let first_end = second",
         "    let second_end = second + window",
@@ -298,7 +300,7 @@ def deck_of(runs: Path, name: str) -> Path:
     return found[0] if found else runs / f"{name}.sp"
 
 
-def points(figures: dict, where: str) -> dict[tuple[int, int], tuple[Edge, Edge]]:
+def points(figures: dict, where: str, slews=SLEWS, loads=LOADS) -> dict[tuple[int, int], tuple[Edge, Edge]]:
     """Grid points from the 'point' figures: each once, all of them, all finite."""
     size = 2 + 2 * len(EDGE_FIELDS)
     values = figures.get("point", [])
@@ -312,17 +314,17 @@ def points(figures: dict, where: str) -> dict[tuple[int, int], tuple[Edge, Edge]
             raise CharacteriseError(f"{where}: a figure that is not finite at point {record[:2]}")
         i, j = record[0], record[1]
         key = (int(i), int(j))
-        if key != (i, j) or not (0 <= key[0] < len(SLEWS) and 0 <= key[1] < len(LOADS)):
+        if key != (i, j) or not (0 <= key[0] < len(slews) and 0 <= key[1] < len(loads)):
             raise CharacteriseError(f"{where}: no grid point {i:g}, {j:g}")
         if key in found:
             raise CharacteriseError(f"{where}: point {key} given twice")
         edges = record[2:]
         found[key] = (Edge(*edges[:len(EDGE_FIELDS)]), Edge(*edges[len(EDGE_FIELDS):]))
 
-    missing = [key for key in itertools.product(range(len(SLEWS)), range(len(LOADS))) if key not in found]
+    missing = [key for key in itertools.product(range(len(slews)), range(len(loads))) if key not in found]
     if missing:
         raise CharacteriseError(f"{where}: incomplete table, no point "
-                                + ", ".join(f"(slew {SLEWS[i]:g}, load {LOADS[j]:g})" for i, j in missing))
+                                + ", ".join(f"(slew {slews[i]:g}, load {loads[j]:g})" for i, j in missing))
     return found
 
 
@@ -336,14 +338,14 @@ def check_edge(edge: Edge, rises: bool, vdd: float, where: str):
             raise CharacteriseError(f"{where}: {name} {getattr(edge, name):.6g} is not positive")
 
 
-def arc_points(figures: dict, side: Side, vdd: float, where: str) -> dict:
+def arc_points(figures: dict, side: Side, vdd: float, where: str, slews=SLEWS, loads=LOADS) -> dict:
     """{(i, j): {"rise": Edge, "fall": Edge, "input": (rise, fall capacitance)}}, checked."""
     table = {}
-    for key, (first, second) in sorted(points(figures, where).items()):
+    for key, (first, second) in sorted(points(figures, where, slews, loads).items()):
         by_edge = {}
         for edge, rises in ((first, side.rising), (second, not side.rising)):
             place = (f"{where}, output {'rise' if rises else 'fall'} "
-                     f"at slew {SLEWS[key[0]]:g} s, load {LOADS[key[1]]:g} F")
+                     f"at slew {slews[key[0]]:g} s, load {loads[key[1]]:g} F")
             check_edge(edge, rises, vdd, place)
             by_edge["rise" if rises else "fall"] = edge
         by_edge["input"] = (first.capacitance, second.capacitance)
@@ -371,14 +373,35 @@ def leakage(figures: dict, states: list[dict], tie: bool, where: str,
     return tuple(found)
 
 
-def slowest(tables: list[dict], edge: str) -> dict:
-    """Per grid point, the edge of the side state with the longest delay; the first on a tie."""
-    return {key: max((table[key][edge] for table in tables), key=lambda found: found.delay)
-            for key in tables[0]}
+def grid(table: dict, edge: str, field: str) -> tuple[tuple[float, ...], ...]:
+    return tuple(tuple(getattr(table[i, j][edge], field) for j in range(len(LOADS)))
+                 for i in range(len(SLEWS)))
 
 
-def grid(values: dict, field: str) -> tuple[tuple[float, ...], ...]:
-    return tuple(tuple(getattr(values[i, j], field) for j in range(len(LOADS))) for i in range(len(SLEWS)))
+def worst(tables: list[dict], edge: str, field: str) -> tuple[tuple[float, ...], ...]:
+    """Per grid point, the greatest figure over the side states."""
+    grids = [grid(table, edge, field) for table in tables]
+    return tuple(tuple(max(values) for values in zip(*rows)) for rows in zip(*grids))
+
+
+def state_arc(side: Side, table: dict, conditional: bool) -> liberty.Arc:
+    """The arc of one side state, with its energy."""
+    timing = {"cell_rise": grid(table, "rise", "delay"), "rise_transition": grid(table, "rise", "slew"),
+              "cell_fall": grid(table, "fall", "delay"), "fall_transition": grid(table, "fall", "slew")}
+    power = {"rise_power": grid(table, "rise", "energy"), "fall_power": grid(table, "fall", "energy")}
+    return liberty.Arc(side.pin, sense([side]), timing, power, side.state if conditional else ())
+
+
+def default_arc(group: list[Side], tables: list[dict]) -> liberty.Arc:
+    """The unconditional arc over several side states.
+
+    Delay and slew are each the worst over the states, point by point, because
+    the state with the slower edge is not always the one with the slower slew.
+    It has no energy: every state's energy stands in its own group.
+    """
+    timing = {"cell_rise": worst(tables, "rise", "delay"), "rise_transition": worst(tables, "rise", "slew"),
+              "cell_fall": worst(tables, "fall", "delay"), "fall_transition": worst(tables, "fall", "slew")}
+    return liberty.Arc(group[0].pin, sense(group), timing, {})
 
 
 def sense(group: list[Side]) -> str:
@@ -412,15 +435,14 @@ def assemble(cell: cells.Cell, corner: corners.Corner, arcs: dict[Side, dict],
             group = [side for side in arcs if side.pin == pin and side.output == output]
             if not group:
                 continue
-            tables = [arcs[side] for side in group]
-            rise, fall = slowest(tables, "rise"), slowest(tables, "fall")
-            timing = {"cell_rise": grid(rise, "delay"), "rise_transition": grid(rise, "slew"),
-                      "cell_fall": grid(fall, "delay"), "fall_transition": grid(fall, "slew")}
-            power = {"rise_power": grid(rise, "energy"), "fall_power": grid(fall, "energy")}
-            found.append(liberty.Arc(pin, sense(group), timing, power))
-        limit = LOADS[-1] if found else None
+            if len(group) == 1:
+                found.append(state_arc(group[0], arcs[group[0]], conditional=False))
+                continue
+            found += [state_arc(side, arcs[side], conditional=True) for side in group]
+            found.append(default_arc(group, [arcs[side] for side in group]))
         pins.append(liberty.Pin(output, "output", function=cell.outputs[output],
-                                max_capacitance=limit, arcs=tuple(found)))
+                                max_capacitance=LOADS[-1] if found else None,
+                                max_transition=SLEWS[-1] if found else None, arcs=tuple(found)))
     return liberty.Cell(cell.name, cell.area, tuple(pins), leakages)
 
 

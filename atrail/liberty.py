@@ -41,12 +41,25 @@ class LibertyError(ValueError):
 
 @dataclass(frozen=True)
 class Arc:
-    """A combinational arc to an output: tables in s and J, slew by load."""
+    """A combinational arc to an output: tables in s and J, slew by load.
+
+    An arc with a state holds in that state of the other inputs only, and one
+    with no power tables has no internal_power group.
+    """
 
     related: str
     sense: str
     timing: dict[str, tuple[tuple[float, ...], ...]]
     power: dict[str, tuple[tuple[float, ...], ...]]
+    state: tuple[tuple[str, int], ...] = ()
+
+    @property
+    def when(self) -> str | None:
+        return "&".join(pin if value else f"!{pin}" for pin, value in self.state) or None
+
+    @property
+    def sdf_cond(self) -> str | None:
+        return " && ".join(f"{pin} == 1'b{value}" for pin, value in self.state) or None
 
 
 @dataclass(frozen=True)
@@ -57,6 +70,7 @@ class Pin:
     rise_capacitance: float | None = None
     fall_capacitance: float | None = None
     max_capacitance: float | None = None
+    max_transition: float | None = None
     arcs: tuple[Arc, ...] = ()
 
 
@@ -125,10 +139,12 @@ def templates(library: Library) -> list[str]:
     slews = row(library.slews, TIME, "slew index")
     loads = row(library.loads, CAPACITANCE, "load index")
     lines = []
-    for kind, name in (("lu_table_template", DELAY_TEMPLATE), ("power_lut_template", POWER_TEMPLATE)):
+    # power tables take input_transition_time, or OpenSTA's report_power stops (STA-0226)
+    for kind, name, variable in (("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+                                 ("power_lut_template", POWER_TEMPLATE, "input_transition_time")):
         lines += [
             f"  {kind} ({name}) {{",
-            "    variable_1 : input_net_transition;",
+            f"    variable_1 : {variable};",
             "    variable_2 : total_output_net_capacitance;",
             f'    index_1 ("{slews}");',
             f'    index_2 ("{loads}");',
@@ -170,7 +186,11 @@ def library_group(library: Library) -> list[str]:
             f"  slew_lower_threshold_pct_{edge} : {SLEW_LOWER};",
             f"  slew_upper_threshold_pct_{edge} : {SLEW_UPPER};",
         ]
-    lines += [f"  slew_derate_from_library : {number(SLEW_DERATE, 'slew derate')};", ""]
+    lines += [
+        f"  slew_derate_from_library : {number(SLEW_DERATE, 'slew derate')};",
+        f"  default_max_transition : {positive(library.slews[-1], 'largest slew index', TIME)};",
+        "",
+    ]
     for name, rail, _ in PG_PINS:
         lines.append(f"  voltage_map ({name}, {vdd if rail == 'power' else '0'});")
     lines.append("")
@@ -203,6 +223,8 @@ def timing_group(arc: Arc, shape, what: str) -> list[str]:
         f"        timing_sense : {arc.sense};",
         "        timing_type : combinational;",
     ]
+    if arc.state:
+        lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.sdf_cond}";']
     for kind in TIMING_TABLES:
         lines += table(kind, DELAY_TEMPLATE, arc.timing[kind], TIME, shape, what)
     return lines + ["      }"]
@@ -213,6 +235,8 @@ def power_group(arc: Arc, shape, what: str) -> list[str]:
     if missing:
         raise LibertyError(f"{what}: no {', '.join(missing)}")
     lines = ["      internal_power () {", f'        related_pin : "{arc.related}";']
+    if arc.state:
+        lines.append(f'        when : "{arc.when}";')
     for kind in POWER_TABLES:
         lines += table(kind, POWER_TEMPLATE, arc.power[kind], ENERGY, shape, what)
     return lines + ["      }"]
@@ -239,11 +263,14 @@ def pin_group(pin: Pin, shape, what: str) -> list[str]:
         lines.append(f'      function : "{pin.function}";')
     if pin.max_capacitance is not None:
         lines.append(f"      max_capacitance : {positive(pin.max_capacitance, what, CAPACITANCE)};")
+    if pin.max_transition is not None:
+        lines.append(f"      max_transition : {positive(pin.max_transition, what, TIME)};")
     arcs = sorted(pin.arcs, key=lambda arc: arc.related)
     for arc in arcs:
-        lines += power_group(arc, shape, f"{what} from {arc.related}")
+        if arc.power:
+            lines += power_group(arc, shape, f"{what} from {arc.related} when {arc.when or 'any'}")
     for arc in arcs:
-        lines += timing_group(arc, shape, f"{what} from {arc.related}")
+        lines += timing_group(arc, shape, f"{what} from {arc.related} when {arc.when or 'any'}")
     return lines + ["    }"]
 
 

@@ -250,6 +250,7 @@ def render() -> str:
 
 def main(argv: list[str]) -> int:
     target = Path(argv[1]) if len(argv) > 1 else Path("tech/template.tcl")
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(render())
     return 0
 

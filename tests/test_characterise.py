@@ -69,7 +69,7 @@ def test_point_off_the_grid():
     edge_of_grid = (len(characterise.SLEWS) - 1, len(characterise.LOADS) - 1)
     assert edge_of_grid in characterise.points(fake_points(), where())
     past = fake_points(skip=[(0, 0)], extra=[(len(characterise.SLEWS), 0)])
-    with pytest.raises(characterise.CharacteriseError, match="no grid point 5, 0"):
+    with pytest.raises(characterise.CharacteriseError, match=f"no grid point {len(characterise.SLEWS)}, 0"):
         characterise.points(past, where())
 
 
@@ -186,25 +186,61 @@ def test_sides_of_a_tie():
     assert characterise.sides(TIE) == []
 
 
-def nand_arcs(a_first: bool) -> dict:
-    """NAND arcs from A and B, where B's is slower at one point and has the larger input charge."""
+def rising_output(side: characterise.Side, changes: dict | None = None) -> dict:
+    """Fake points whose rising output edge at (2, 3) takes the changes."""
+    edge = "first" if side.rising else "second"
+    return fake_points(side, **{edge: {(2, 3): changes}} if changes else {})
+
+
+def split_worst_arcs(reverse: bool) -> dict:
+    """XOR arcs from A where B=0 has the slower rising delay and B=1 the slower rising slew."""
+    sides = characterise.sides(XOR)
+    changes = {sides[0]: {"delay": 9e-11, "slew": 4e-11}, sides[1]: {"delay": 5e-11, "slew": 8e-11}}
+    tables = {side: characterise.arc_points(rising_output(side, changes.get(side)), side, VDD, where())
+              for side in sides}
+    return dict(reversed(list(tables.items()))) if reverse else tables
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_default_arc_takes_delay_and_slew_apart(reverse):
+    figures = characterise.assemble(XOR, TT, split_worst_arcs(reverse), (("!A&!B", 1e-12),))
+    output = next(pin for pin in figures.pins if pin.name == "Y")
+    from_a = {arc.state: arc for arc in output.arcs if arc.related == "A"}
+    assert set(from_a) == {(("B", 0),), (("B", 1),), ()}
+
+    default = from_a[()]
+    assert default.timing["cell_rise"][2][3] == 9e-11
+    assert default.timing["rise_transition"][2][3] == 8e-11
+    assert default.timing["cell_rise"][0][0] == 2e-11
+    assert default.sense == "non_unate" and default.power == {}
+
+    low, high = from_a[(("B", 0),)], from_a[(("B", 1),)]
+    assert (low.timing["cell_rise"][2][3], low.timing["rise_transition"][2][3]) == (9e-11, 4e-11)
+    assert (high.timing["cell_rise"][2][3], high.timing["rise_transition"][2][3]) == (5e-11, 8e-11)
+    assert (low.sense, high.sense) == ("positive_unate", "negative_unate")
+    assert (low.when, low.sdf_cond) == ("!B", "B == 1'b0")
+    assert (high.when, high.sdf_cond) == ("B", "B == 1'b1")
+    assert set(low.power) == {"rise_power", "fall_power"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_worst_of_two_states(reverse):
+    sides = characterise.sides(XOR)[:2]
+    tables = [characterise.arc_points(rising_output(side, change), side, VDD, where())
+              for side, change in zip(sides, ({"slew": 5e-11}, {"slew": 6e-11}))]
+    tables = tables[::-1] if reverse else tables
+    assert characterise.worst(tables, "rise", "slew")[2][3] == 6e-11
+    assert characterise.worst(tables, "rise", "delay")[2][3] == 2e-11
+
+
+def test_one_side_state_has_no_condition():
     sides = characterise.sides(NAND)
-    quick = fake_points(sides[0])
-    slow = fake_points(sides[1], second={(2, 3): {"delay": 9e-11, "slew": 8e-11, "energy": 6e-15}},
-                       first={(2, 3): {"capacitance": 3e-15}})
-    tables = {sides[0]: characterise.arc_points(quick, sides[0], VDD, where()),
-              sides[1]: characterise.arc_points(slow, sides[1], VDD, where())}
-    return tables if a_first else dict(reversed(list(tables.items())))
-
-
-@pytest.mark.parametrize("a_first", [True, False])
-def test_slowest_side_state(a_first):
-    tables = list(nand_arcs(a_first).values())
-    found = characterise.slowest(tables, "rise")
-    assert found[2, 3].delay == 9e-11
-    assert found[2, 3].slew == 8e-11
-    assert found[2, 3].energy == 6e-15
-    assert found[0, 0].delay == 2e-11
+    tables = {side: characterise.arc_points(fake_points(side), side, VDD, where()) for side in sides}
+    figures = characterise.assemble(NAND, TT, tables, (("!A&!B", 1e-12),))
+    output = next(pin for pin in figures.pins if pin.name == "Y")
+    assert [(arc.related, arc.state) for arc in output.arcs] == [("A", ()), ("B", ())]
+    assert all(arc.power for arc in output.arcs)
+    assert output.max_transition == characterise.SLEWS[-1]
 
 
 def xor_arcs(reverse: bool) -> dict:
@@ -225,7 +261,7 @@ def test_greatest_capacitance_and_slowest_table(reverse):
     assert pins["A"].rise_capacitance == pytest.approx(2.5e-15 + 2 * 0.5e-15 / count)
     assert pins["A"].fall_capacitance == pytest.approx(2.5e-15)
     assert pins["B"].rise_capacitance == pytest.approx(2.5e-15)
-    from_a = next(arc for arc in pins["Y"].arcs if arc.related == "A")
+    from_a = next(arc for arc in pins["Y"].arcs if arc.related == "A" and not arc.state)
     assert from_a.sense == "non_unate"
     assert from_a.timing["cell_rise"][1][1] == 7e-11
     assert from_a.timing["cell_fall"][1][1] == 2e-11

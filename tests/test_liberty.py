@@ -105,10 +105,57 @@ def test_library_attributes():
         "voltage_map (VNB, 0);",
         'index_1 ("0.01, 0.1");',
         'index_2 ("0.001, 0.01, 0.1");',
+        "default_max_transition : 0.1;",
     ):
         assert f"  {line}" in text, line
     assert text.count("lu_table_template (") == 1
     assert text.count("power_lut_template (") == 1
+
+
+def test_templates_name_their_own_variables():
+    text = liberty.write(library())
+    assert "variable_1 : input_net_transition;" in block(text, "lu_table_template (")
+    assert "variable_1 : input_transition_time;" in block(text, "power_lut_template (")
+    for name in ("lu_table_template (", "power_lut_template ("):
+        assert "variable_2 : total_output_net_capacitance;" in block(text, name)
+
+
+# arcs of several side states
+
+def xor_output(order=(("B", 0), ("B", 1), None)) -> liberty.Pin:
+    arcs = []
+    for state in order:
+        if state is None:
+            arcs.append(replace(arc(sense="non_unate"), power={}))
+        else:
+            arcs.append(replace(arc(sense="positive_unate" if state[1] == 0 else "negative_unate"),
+                                state=(state,)))
+    return liberty.Pin("Y", "output", function="A^B", max_capacitance=LOADS[-1],
+                       max_transition=SLEWS[-1], arcs=tuple(arcs))
+
+
+def xor_cell(output: liberty.Pin) -> liberty.Cell:
+    pins = (liberty.Pin("A", "input", rise_capacitance=2.5e-15, fall_capacitance=2.4e-15),
+            liberty.Pin("B", "input", rise_capacitance=2.5e-15, fall_capacitance=2.4e-15), output)
+    return liberty.Cell("atr_xor2_1", 4.7952, pins, (("!A&!B", 2e-13),))
+
+
+def test_state_arcs_carry_when_and_sdf_cond():
+    text = block(liberty.write(library(xor_cell(xor_output()))), "pin (Y)")
+    timings = re.findall(r"timing \(\) \{.*?\n      \}", text, re.S)
+    powers = re.findall(r"internal_power \(\) \{.*?\n      \}", text, re.S)
+    assert len(timings) == 3 and len(powers) == 2
+    assert 'when : "!B";\n        sdf_cond : "B == 1\'b0";' in timings[0]
+    assert 'when : "B";\n        sdf_cond : "B == 1\'b1";' in timings[1]
+    assert "when" not in timings[2] and "non_unate" in timings[2]
+    assert ['when : "!B";' in powers[0], 'when : "B";' in powers[1]] == [True, True]
+    assert "max_transition : 0.1;" in text
+
+
+def test_order_of_state_arcs_is_kept():
+    given = liberty.write(library(xor_cell(xor_output((("B", 1), ("B", 0), None)))))
+    timings = re.findall(r'when : "(!?B)";\n        sdf_cond', given)
+    assert timings == ["B", "!B"]
 
 
 def test_no_path_or_date():
@@ -274,7 +321,7 @@ def test_area_must_be_positive():
 
 def test_opensta_reads_with_no_warning(tmp_path):
     path = tmp_path / "atr__tt_025C_1v80.lib"
-    path.write_text(liberty.write(library()))
+    path.write_text(liberty.write(library(inverter(), tie(), tap(), xor_cell(xor_output()))))
     script = tmp_path / "read.tcl"
     script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
@@ -282,7 +329,7 @@ def test_opensta_reads_with_no_warning(tmp_path):
     text = result.stdout + result.stderr
     assert result.returncode == 0, text
     assert not re.search(r"(?im)^\[?(warning|error)", text), text
-    assert "CELLS 3" in text, text
+    assert "CELLS 4" in text, text
 
 
 def test_yosys_reads(tmp_path):

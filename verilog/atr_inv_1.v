@@ -28,7 +28,7 @@ module atr_inv_1 (
         // the arcs of each path, at the middle entry of each table,
         // index_1[(n - 1) / 2] (input transition) and index_2[(n - 1) / 2]
         // (output load), rounded down when n is even
-        (A => Y) = (0.086, 0.063);  // 0.12 ns, 0.005 pF
+        (A => Y) = (0.087, 0.063);  // 0.1225 ns, 0.005 pF
     endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,257 @@
+# ---------------------------------------------------------------------------
+# between.py -- table error between grid points against ngspice
+# ---------------------------------------------------------------------------
+from __future__ import annotations
+
+import argparse
+import bisect
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cells, characterise, corners, libread, spice
+
+BUILD = Path("build")
+
+# Geometric middles of two grid cells, one low and one high on the slew axis;
+# both axes are off the grid, so each deck gives four points between them.
+SLEWS = (0.186e-9, 0.988e-9)
+LOADS = (0.0034e-12, 0.034e-12)
+
+# the specification's bound on a Liberty delay or slew against ngspice
+LIMIT_PCT = 5.0
+LIMIT_PS = 2.0
+
+# table kind: (output edge, field of the edge, scale of the Liberty unit)
+KINDS = {
+    "cell_rise":       ("rise", "delay"),
+    "cell_fall":       ("fall", "delay"),
+    "rise_transition": ("rise", "slew"),
+    "fall_transition": ("fall", "slew"),
+    "rise_power":      ("rise", "energy"),
+    "fall_power":      ("fall", "energy"),
+}
+TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class BetweenError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Reading:
+    """One table entry between grid points against ngspice, in s or J."""
+
+    cell: str
+    corner: str
+    arc: str
+    kind: str
+    slew: float
+    load: float
+    table: float
+    simulated: float
+
+    @property
+    def error(self) -> float:
+        return self.table - self.simulated
+
+    @property
+    def error_pct(self) -> float:
+        return 100 * self.error / abs(self.simulated) if self.simulated else float("inf")
+
+    @property
+    def timed(self) -> bool:
+        return self.kind in TIMES
+
+    @property
+    def unit(self) -> float:
+        return 1e-12 if self.timed else 1e-15
+
+    @property
+    def size(self) -> float:
+        """How far off, for picking the worst: percent for times, J for energies,
+        whose falling-edge values pass through zero."""
+        return abs(self.error_pct) if self.timed else abs(self.error)
+
+    @property
+    def within(self) -> bool:
+        """Delay and slew: within the percentage or the picoseconds. Energy is not bounded here."""
+        if not self.timed:
+            return True
+        return abs(self.error_pct) <= LIMIT_PCT or abs(self.error) <= LIMIT_PS * 1e-12
+
+
+# interpolation
+
+def interpolate(table: libread.Table, slew: float, load: float) -> float:
+    """Bilinear reading inside the index range, as OpenSTA reads a table."""
+    if len(table.indices) != 2:
+        raise BetweenError(f"{table.kind}: a table of {len(table.indices)} indices, not 2")
+
+    def bracket(index: tuple[float, ...], value: float, axis: str) -> tuple[int, float]:
+        if not index[0] <= value <= index[-1]:
+            raise BetweenError(f"{table.kind}: {axis} {value:g} lies outside {index[0]:g} to {index[-1]:g}")
+        low = min(max(bisect.bisect_right(index, value) - 1, 0), len(index) - 2)
+        return low, (value - index[low]) / (index[low + 1] - index[low])
+
+    row, u = bracket(table.index_1, slew, "input transition")
+    column, v = bracket(table.index_2, load, "load")
+    corner = [[table.at(row + i, column + j) for j in (0, 1)] for i in (0, 1)]
+    return ((1 - u) * (1 - v) * corner[0][0] + (1 - u) * v * corner[0][1]
+            + u * (1 - v) * corner[1][0] + u * v * corner[1][1])
+
+
+# Liberty groups
+
+def state_groups(output: libread.Group, side: characterise.Side, several: bool) -> dict[str, libread.Group]:
+    """The timing and internal_power groups that the characteriser wrote for one side state."""
+    wanted = side.text if several else None
+    found = {}
+    for kind in ("timing", "internal_power"):
+        groups = [group for group in output.children(kind)
+                  if group.get("related_pin") == side.pin and group.get("when") == wanted]
+        if len(groups) != 1:
+            raise BetweenError(f"{len(groups)} {kind} groups from {side.pin} when {wanted or 'any'}")
+        found[kind] = groups[0]
+    return found
+
+
+def readings(cell: cells.Cell, corner: corners.Corner, library: libread.Library, side: characterise.Side,
+             several: bool, figures: dict, where: str) -> list[Reading]:
+    try:
+        output = library.cell(cell.name).child("pin", side.output)
+    except libread.LibertyError as error:
+        raise BetweenError(f"{where}: {error}") from None
+    if output is None:
+        raise BetweenError(f"{where}: no pin {side.output} in the Liberty")
+    try:
+        groups = state_groups(output, side, several)
+    except BetweenError as error:
+        raise BetweenError(f"{where}: {error}") from None
+
+    scales = {"delay": library.time_unit, "slew": library.time_unit, "energy": library.energy_unit}
+    simulated = characterise.arc_points(figures, side, corner.vdd, where, SLEWS, LOADS)
+    found = []
+    for (i, j), edges in sorted(simulated.items()):
+        slew, load = SLEWS[i], LOADS[j]
+        for kind, (edge, field) in KINDS.items():
+            group = groups["timing" if kind in TIMES else "internal_power"]
+            table = group.lookup(kind)
+            if table is None:
+                raise BetweenError(f"{where}: no {kind} table")
+            try:
+                value = interpolate(table, slew / library.time_unit, load / library.capacitance_unit)
+            except BetweenError as error:
+                raise BetweenError(f"{where}: {error}") from None
+            found.append(Reading(cell.name, corner.name, f"{side.pin}->{side.output} {side.text}", kind,
+                                 slew, load, value * scales[field], getattr(edges[edge], field)))
+    return found
+
+
+# runs
+
+def measure(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
+            workers: int | None = None, root: Path = characterise.ROOT,
+            runs: Path | None = None) -> list[Reading]:
+    described = characterise.describe(names, build, root)
+    runs = runs or build / "between" / "runs"
+    if runs.exists():
+        shutil.rmtree(runs)
+
+    plans = []
+    for corner in chosen:
+        path = build / "lib" / corner.liberty
+        try:
+            library = libread.read(path)
+        except (libread.LibertyError, OSError) as error:
+            raise BetweenError(f"corner {corner.name}: cannot read the Liberty {path}: {error}") from None
+        for cell in described:
+            if cell.kind != "static":
+                continue
+            netlist = characterise.netlist_path(build / "extracted", cell.name)
+            found = characterise.sides(cell)
+            for index, side in enumerate(found):
+                several = sum(other.pin == side.pin and other.output == side.output for other in found) > 1
+                deck = characterise.arc_deck(cell, side, corner, netlist, SLEWS, LOADS)
+                job = spice.Job(f"{characterise.arc_name(cell, side, index)}-{corner.name}", deck,
+                                cell.name, corner.name, ("point",))
+                plans.append((job, cell, corner, library, side, several))
+    if not plans:
+        raise BetweenError(f"no static cell among {', '.join(names)}, so no table to read between points")
+
+    results = spice.run_pool([plan[0] for plan in plans], runs, workers)
+    found = []
+    for job, cell, corner, library, side, several in plans:
+        where = (f"cell {cell.name}, corner {corner.name}, deck {characterise.deck_of(runs, job.name)}, "
+                 f"Liberty {library.path}, arc {side.pin} to {side.output} when {side.text}")
+        found += readings(cell, corner, library, side, several, results[job.name], where)
+    return found
+
+
+# report
+
+def worst(found: list[Reading]) -> dict[str, Reading]:
+    """For each table kind, the reading furthest off; the first on a tie."""
+    result = {}
+    for reading in found:
+        held = result.get(reading.kind)
+        if held is None or reading.size > held.size:
+            result[reading.kind] = reading
+    return result
+
+
+def format_report(found: list[Reading]) -> str:
+    lines = [
+        "# Liberty tables between grid points against ngspice (make between, atrail.between)",
+        f"# delay and slew within {LIMIT_PCT:g}% or {LIMIT_PS:g} ps; energy reported, not bounded here",
+        "# tables and errors in ps for times, fJ for energies",
+        f"{'cell':<12} {'corner':<6} {'arc':<12} {'table':<16} {'slew ns':>8} {'load pF':>8} "
+        f"{'Liberty':>10} {'ngspice':>10} {'error':>9} {'error %':>8}  verdict",
+    ]
+    for reading in found:
+        lines.append(
+            f"{reading.cell:<12} {reading.corner:<6} {reading.arc:<12} {reading.kind:<16} "
+            f"{reading.slew * 1e9:8.4g} {reading.load * 1e12:8.4g} {reading.table / reading.unit:10.5g} "
+            f"{reading.simulated / reading.unit:10.5g} {reading.error / reading.unit:9.3f} "
+            f"{reading.error_pct:8.2f}  " + ("ok" if reading.within else "MISS"))
+    lines += ["", "# worst of each table kind: by percent for times, by fJ for energies"]
+    for kind, reading in sorted(worst(found).items()):
+        lines.append(f"worst {kind:<16} {reading.error / reading.unit:9.3f} {reading.error_pct:8.2f} %  "
+                     f"{reading.cell} {reading.corner} {reading.arc} at {reading.slew * 1e9:.4g} ns, "
+                     f"{reading.load * 1e12:.4g} pF")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m atrail.between",
+                                     description="Read each Liberty table between grid points against ngspice.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--corner", action="append", choices=sorted(corners.CORNERS), required=True)
+    parser.add_argument("--build", type=Path, default=BUILD)
+    parser.add_argument("-j", "--jobs", type=int)
+    args = parser.parse_args(argv)
+
+    chosen = [corners.corner(name) for name in dict.fromkeys(args.corner)]
+    try:
+        found = measure(args.cells, chosen, args.build, args.jobs)
+    except (BetweenError, characterise.CharacteriseError, spice.SpiceError, cells.CellError,
+            libread.LibertyError, ValueError) as error:
+        print(f"between: error: {error}", file=sys.stderr)
+        return 1
+
+    text = format_report(found)
+    out = args.build / "between"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "report.txt").write_text(text)
+    print(text, end="")
+    missed = [reading for reading in found if not reading.within]
+    if missed:
+        print(f"between: {len(missed)} delay or slew readings miss {LIMIT_PCT:g}% or {LIMIT_PS:g} ps",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
