@@ -194,15 +194,17 @@ proc atr::tap {x1 x2} {
     atr::rect locali $left [expr {$bottom + $tap_inset - 0.08}] $right $row_height
 }
 
-# labelled port, numbered in the order of the calls
+# labelled port, numbered in the order of the calls; class and use go by
+# name, because Magic sets nothing, and raises no error, when the box holds
+# another label, as a well's box does over a pin drawn wholly in its half
 proc atr::port {name layer x1 y1 x2 y2 direction {use signal}} {
     variable port_index
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name FreeSans 0.1um 0 0 0 c $layer
     incr port_index
     ::magic::port make $port_index
-    ::magic::port class $direction
-    ::magic::port use $use
+    ::magic::port $name class $direction
+    ::magic::port $name use $use
 }
 
 # signal pin on li1
