@@ -53,6 +53,13 @@ TAP_REACH_MAX = 15.0
 # contact cut
 CONTACT = 0.17
 
+# li1 pin access
+# The kit needs no li1 around an mcon; the margin keeps a router's mcon off the
+# pin's edge. 0.04 is all the room that li1 spacing leaves on a track beside a
+# source strap: 0.425 + 0.17 = 0.72 - 0.085 - 0.04.
+PIN_MCON_MARGIN = 0.04
+PIN_LANDING = round(CONTACT + 2 * PIN_MCON_MARGIN, 4)
+
 # magic works in 10 nm units under the kit's magicrc
 MAGIC_UNIT = 0.01
 

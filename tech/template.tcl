@@ -33,6 +33,8 @@ namespace eval atr {
     variable tap_pitch_max      27.0
     variable tap_reach_max      15.0
     variable contact            0.17
+    variable pin_mcon_margin    0.04
+    variable pin_landing        0.25
     variable magic_unit         0.01
     variable width              0
     variable cell               ""

@@ -62,3 +62,8 @@ def test_every_number_reaches_the_tcl():
 
 def test_tap_reach_fits_the_pitch():
     assert template.TAP_PITCH_MAX / 2 <= template.TAP_REACH_MAX
+
+
+def test_pin_landing_keeps_the_li1_edge_clearance():
+    assert template.PIN_LANDING == pytest.approx(template.CONTACT + 2 * template.PIN_MCON_MARGIN)
+    assert template.LI1_OFFSET - template.PIN_LANDING / 2 >= template.EDGE_LI1 - 1e-9

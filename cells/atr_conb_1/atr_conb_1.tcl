@@ -31,16 +31,14 @@ atr::rect polycont 0.81  1.49 0.98  1.66
 # local interconnect
 atr::rect locali 0.095 0    0.425 1.22
 atr::rect locali 0.155 1.41 0.345 2.92
-atr::rect locali 0.155 1.41 0.435 1.74
+atr::rect locali 0.155 1.41 0.425 1.74
 atr::rect locali 0.525 2.32 0.855 3.33
-atr::rect locali 0.605 0.84 0.805 1.30
-atr::rect locali 0.605 1.13 0.98  1.30
+atr::rect locali 0.595 0.43 0.845 1.42
 atr::rect locali 0.81  1.13 0.98  1.74
-atr::rect locali 1.035 2.24 1.205 2.92
-atr::rect locali 1.15  0.45 1.355 2.92
+atr::rect locali 1.035 1.91 1.355 2.92
 
-atr::pin HI 1.15 0.45 1.355 2.92 output
-atr::pin LO 0.81 1.13 0.98 1.74 output
+atr::pin HI 1.035 1.91 1.355 2.92 output
+atr::pin LO 0.595 0.43 0.845 1.42 output
 atr::rails
 atr::wells
 atr::implants

@@ -25,11 +25,11 @@ atr::rect polycont 0.235 1.49 0.405 1.66
 # local interconnect
 atr::rect locali 0.095 0    0.425 1.22
 atr::rect locali 0.095 1.98 0.425 3.33
-atr::rect locali 0.605 0.61 0.805 2.94
-atr::rect locali 0.155 1.41 0.435 1.75
+atr::rect locali 0.595 0.61 0.875 2.94
+atr::rect locali 0.115 1.41 0.425 1.79
 
-atr::pin A 0.155 1.41 0.435 1.75 input
-atr::pin Y 0.605 0.61 0.805 2.94 output
+atr::pin A 0.115 1.41 0.425 1.79 input
+atr::pin Y 0.595 0.61 0.875 2.94 output
 atr::rails
 atr::wells
 atr::implants
