@@ -53,6 +53,13 @@ TAP_REACH_MAX = 15.0
 # contact cut
 CONTACT = 0.17
 
+# li1 pin access
+# The kit needs no li1 around an mcon; the margin keeps a router's mcon off the
+# pin's edge. 0.04 is all the room that li1 spacing leaves on a track beside a
+# source strap: 0.425 + 0.17 = 0.72 - 0.085 - 0.04.
+PIN_MCON_MARGIN = 0.04
+PIN_LANDING = round(CONTACT + 2 * PIN_MCON_MARGIN, 4)
+
 # magic works in 10 nm units under the kit's magicrc
 MAGIC_UNIT = 0.01
 
@@ -194,15 +201,17 @@ proc atr::tap {x1 x2} {
     atr::rect locali $left [expr {$bottom + $tap_inset - 0.08}] $right $row_height
 }
 
-# labelled port, numbered in the order of the calls
+# labelled port, numbered in the order of the calls; class and use go by
+# name, because Magic sets nothing, and raises no error, when the box holds
+# another label, as a well's box does over a pin drawn wholly in its half
 proc atr::port {name layer x1 y1 x2 y2 direction {use signal}} {
     variable port_index
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name FreeSans 0.1um 0 0 0 c $layer
     incr port_index
     ::magic::port make $port_index
-    ::magic::port class $direction
-    ::magic::port use $use
+    ::magic::port $name class $direction
+    ::magic::port $name use $use
 }
 
 # signal pin on li1
