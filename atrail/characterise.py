@@ -135,7 +135,7 @@ def sides(cell: cells.Cell) -> list[Side]:
     return found
 
 
-def windows(slews=SLEWS, loads=LOADS) -> list[float]:
+def windows(slews, loads) -> list[float]:
     return [slew * RAMP_PER_SLEW + SETTLE + SETTLE_RESISTANCE * load for slew in slews for load in loads]
 
 
@@ -153,8 +153,9 @@ def preamble(title: str, corner: corners.Corner, path: Path) -> list[str]:
 
 
 def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path,
-             slews=SLEWS, loads=LOADS) -> str:
+             slews=None, loads=None) -> str:
     """One arc over every point of a grid, which is the table's unless given."""
+    slews, loads = slews or SLEWS, loads or LOADS
     vdd = corner.vdd
     other_loads = {output: LOADS[0] for output in cell.outputs} | {side.output: None}
     lines = preamble(f"* {cell.name} arc {side.pin} to {side.output} when {side.text}, {corner.label}",
@@ -185,6 +186,8 @@ def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path,
             "sign": "-" if first else "",
         })
 
+    # ngspice will not index a vector of one element, so each list below ends
+    # in a spare copy of its last value, which the loops never reach.
     lines += [
         ".control",
         f"let vdd = {vdd:g}",
@@ -192,9 +195,9 @@ def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path,
         f"let half = {vdd * liberty.DELAY_THRESHOLD / 100:g}",
         f"let lower = {vdd * liberty.SLEW_LOWER / 100:g}",
         f"let upper = {vdd * liberty.SLEW_UPPER / 100:g}",
-        "compose ramps values " + " ".join(f"{slew * RAMP_PER_SLEW:.6g}" for slew in slews),
-        "compose loads values " + " ".join(f"{load:.6g}" for load in loads),
-        "compose windows values " + " ".join(f"{window:.6g}" for window in windows(slews, loads)),
+        *(f"compose {name} values " + " ".join(f"{value:.6g}" for value in values + [values[-1]])
+          for name, values in (("ramps", [slew * RAMP_PER_SLEW for slew in slews]),
+                               ("loads", list(loads)), ("windows", windows(slews, loads)))),
         "let i = 0",
         f"while i < {len(slews)}",
         "  let j = 0",
@@ -300,8 +303,9 @@ def deck_of(runs: Path, name: str) -> Path:
     return found[0] if found else runs / f"{name}.sp"
 
 
-def points(figures: dict, where: str, slews=SLEWS, loads=LOADS) -> dict[tuple[int, int], tuple[Edge, Edge]]:
+def points(figures: dict, where: str, slews=None, loads=None) -> dict[tuple[int, int], tuple[Edge, Edge]]:
     """Grid points from the 'point' figures: each once, all of them, all finite."""
+    slews, loads = slews or SLEWS, loads or LOADS
     size = 2 + 2 * len(EDGE_FIELDS)
     values = figures.get("point", [])
     if not values or len(values) % size:
@@ -338,8 +342,9 @@ def check_edge(edge: Edge, rises: bool, vdd: float, where: str):
             raise CharacteriseError(f"{where}: {name} {getattr(edge, name):.6g} is not positive")
 
 
-def arc_points(figures: dict, side: Side, vdd: float, where: str, slews=SLEWS, loads=LOADS) -> dict:
+def arc_points(figures: dict, side: Side, vdd: float, where: str, slews=None, loads=None) -> dict:
     """{(i, j): {"rise": Edge, "fall": Edge, "input": (rise, fall capacitance)}}, checked."""
+    slews, loads = slews or SLEWS, loads or LOADS
     table = {}
     for key, (first, second) in sorted(points(figures, where, slews, loads).items()):
         by_edge = {}

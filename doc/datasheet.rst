@@ -46,8 +46,13 @@ every cell script sources (tech/template.tcl) are generated.
      - horizontal, nine tracks a row
    * - li1 pin tracks
      - 0.48 pitch, 0.24 offset
-     - vertical, at site centres; every signal pin covers an mcon on one
-       li1 track and one met1 track
+     - vertical, at site centres
+   * - pin access on li1
+     - 0.04 margin around the mcon (a 0.25 square)
+     - every signal pin holds a 0.25 square of li1 centred on at least one
+       li1 and met1 track crossing; where a li1 track meets a pin, the pin
+       reaches 0.125 on each side of the track and 0.25 along it, so every
+       crossing on it holds the square, or else it keeps clear of the track
    * - met1 rails
      - 0.48 wide
      - centred on y = 0 (VGND) and y = 3.33 (VPWR), full cell width
@@ -80,6 +85,10 @@ every cell script sources (tech/template.tcl) are generated.
    * - taps
      - atr_tap_1, one site
      - at most 27 um apart in a row, so no cell is more than 15 um from a tap
+
+The pin margin keeps a router's mcon off the edge of the pin. 0.04 um is the
+room that is left on the x = 0.72 track beside a source strap (0.425 + 0.17 =
+0.72 - 0.085 - 0.04), and tests/test_pins.py holds the rule on every LEF.
 
 The implant bands do not meet on one line. A tap carries psdm below and nsdm
 above, the reverse of a logic cell, and bands that met on one line would touch
@@ -148,7 +157,11 @@ the library section). The corners below are characterised in this release.
 
 Delays are taken at 50% of VDD and transitions from 20% to 80%, with a slew
 derate of 1.0. The input is a straight ramp whose 20% to 80% time equals the
-table's input transition. Every NLDM table has the indices below.
+table's input transition. Every NLDM table has the seven by seven indices
+below, in geometric steps over the same ranges as the kit's tables. The largest
+input transition is also the library's default_max_transition and the
+max_transition of every output, and the largest load is each output's
+max_capacitance.
 
 .. list-table:: Table indices
    :header-rows: 1
@@ -157,9 +170,21 @@ table's input transition. Every NLDM table has the indices below.
    * - index
      - values
    * - input transition (ns)
-     - 0.01, 0.04, 0.12, 0.4, 1.5
+     - 0.01, 0.02305, 0.05313, 0.1225, 0.2823, 0.6507, 1.5
    * - output load (pF)
-     - 0.0005, 0.0016, 0.005, 0.016, 0.05
+     - 0.0005, 0.001077, 0.002321, 0.005, 0.01077, 0.02321, 0.05
+
+Where an output follows an input in more than one state of the other inputs
+(XOR, or a SABL gate's CLK arcs over its input vectors), each state gets its own
+timing and internal_power group with `when` and `sdf_cond`, and one more timing
+group without a condition carries the worst delay and the worst transition over
+the states, each taken point by point on its own. The state with the later edge
+is not always the one with the slower edge. On sky130_fd_sc_hd__xor2_1, run
+through the characteriser at 1.5 ns and 0.05 pF, A to X falls later with B low
+but its transition is 242 ps against 539 ps with B high
+(tests/test_characterise.py). An arc that only one state lets through has one
+group and no condition. Power tables use the axis input_transition_time, which
+OpenSTA's report_power needs.
 
 The internal energy of a rising output is the supply energy over the edge less
 leakage and the load's C VDD^2, and that of a falling output is the supply
@@ -170,7 +195,67 @@ across the rails, so its leakage lies below what ngspice resolves, and its
 Liberty carries a bound of 1 fW instead of the reading.
 
 The Verilog models take their specify delays from the typical Liberty, at the
-middle entry of each table (0.12 ns, 0.005 pF).
+middle entry of each table (0.1225 ns, 0.005 pF).
+
+4.1 Tables between grid points
+------------------------------
+
+OpenSTA reads a table between its grid points by bilinear interpolation. The
+kind of error that this leaves is measured by `make between` (atrail.between),
+which runs every arc again at four points that lie between grid points on both
+axes (0.186 and 0.988 ns against 0.0034 and 0.034 pF, the geometric middles of
+two grid cells) and compares each table with ngspice. Delay and transition must
+agree within the specification's 5% or 2 ps, which `make check` enforces. The
+energies are reported and are not bounded by this check. The table below gives
+the worst point of each table kind over atr_inv_1 at tt and ss in the run of
+2026-12-20 (build/between/report.txt), errors being Liberty less ngspice.
+
+.. list-table:: Worst error between grid points (make between, 2026-12-20)
+   :header-rows: 1
+   :widths: 22 12 20 16 30
+
+   * - table
+     - corner
+     - point (ns, pF)
+     - error
+     - note
+   * - cell_rise
+     - tt
+     - 0.988, 0.034
+     - -4.22%
+     - -23.4 ps
+   * - cell_fall
+     - tt
+     - 0.988, 0.0034
+     - -4.87%
+     - -4.8 ps
+   * - rise_transition
+     - ss
+     - 0.988, 0.0034
+     - -3.06%
+     - -6.8 ps
+   * - fall_transition
+     - tt
+     - 0.988, 0.034
+     - -3.19%
+     - -10.4 ps
+   * - rise_power
+     - tt
+     - 0.988, 0.034
+     - +0.25 fJ
+     - +2.6% of 9.57 fJ
+   * - fall_power
+     - tt
+     - 0.988, 0.034
+     - +0.24 fJ
+     - the falling edge's internal energy is near zero (-0.33 fJ), so the
+       percentage means little
+
+The five by five grid of the first release missed by up to 10.7% between
+points near 260 and 950 ps. On seven by seven, the largest delay error sits in
+the top grid cell of input transition (0.6507 to 1.5 ns) and is within 0.2
+points of the bound, so a cell with a more curved delay there can miss. The
+check then fails, and the cell goes on the pending list.
 
 5. Measured figures
 ===================
@@ -213,7 +298,7 @@ contact sits between the implant bands, beside the output strap.
 ------------------------------
 
 The figures below are read from the committed Liberty files, which `make` wrote
-on 2026-12-20, at the middle table entry (0.12 ns input transition, 0.005 pF
+on 2026-12-20, at the middle table entry (0.1225 ns input transition, 0.005 pF
 load). The delay and transition are the means of the rising and falling output,
 and the energy is the mean internal energy per output transition.
 
@@ -228,28 +313,31 @@ and the energy is the mean internal energy per output transition.
      - A capacitance (fF)
      - leakage, mean (nW)
    * - tt
-     - 74.6
-     - 55.5
-     - 2.84
-     - 2.505
+     - 75.5
+     - 56.2
+     - 2.89
+     - 2.526
      - 0.252
    * - ss
-     - 94.5
-     - 64.4
-     - 2.39
-     - 2.464
+     - 95.7
+     - 65.1
+     - 2.43
+     - 2.485
      - 1.415
 
 5.3 Fan-out of four against the kit's inverter
 ----------------------------------------------
 
-The fan-out-of-four bench (`make compare`, atrail.fo4) drives the inverter under
-test from a stage of its own kind that also drives three copies, loads it with
-four copies that each drive four more, and integrates the current of its own
-supply over one cycle. Both cells are the netlists that `signoff extract` writes,
-so both carry their layout's capacitance. The table gives the run of 2026-12-20.
+The fan-out-of-four bench (`make compare`, atrail.fo4) places the inverter
+under test behind two shaping stages of its own kind. Every stage drives four
+copies, one of which is the next stage, and every copy drives four more, so the
+edge at the input of the inverter under test is shaped and loaded as its output
+edge is. The two agree within 1% at tt, and tests/test_fo4.py holds them within
+25%. The bench integrates the current of the inverter's own supply over one
+cycle. Both cells are the netlists that `signoff extract` writes, so both carry
+their layout's capacitance. The table gives the run of 2026-12-20.
 
-.. list-table:: Fan-out-of-four bench (make compare)
+.. list-table:: Fan-out-of-four bench (make compare, 2026-12-20)
    :header-rows: 1
    :widths: 12 28 14 14 14 18
 
@@ -261,35 +349,38 @@ so both carry their layout's capacitance. The table gives the run of 2026-12-20.
      - energy per transition (fJ)
    * - tt
      - atr_inv_1
-     - 71.1
-     - 53.2
-     - 62.2
-     - 19.57
+     - 90.0
+     - 77.0
+     - 83.5
+     - 19.41
    * - tt
      - sky130_fd_sc_hd__inv_1
-     - 93.7
-     - 53.1
-     - 73.4
-     - 19.12
+     - 116.9
+     - 78.0
+     - 97.5
+     - 18.76
    * - ss
      - atr_inv_1
-     - 93.7
-     - 80.2
-     - 86.9
-     - 15.42
+     - 122.7
+     - 117.5
+     - 120.1
+     - 15.29
    * - ss
      - sky130_fd_sc_hd__inv_1
-     - 131.6
-     - 81.9
-     - 106.7
-     - 14.98
+     - 169.1
+     - 123.3
+     - 146.2
+     - 14.71
 
 The kit's inverter has the same device widths, but its pull-up is a high-Vt
-pfet_01v8_hvt, so its output rises about 24% slower at tt and its leakage with A
-high is 50 times lower (0.0105 nW against 0.504 nW in the Liberty). Atrail uses
-pfet_01v8 throughout, as the specification requires. The bench's energy and
-delays agree with the Liberty at the same slews and load within 1% and 5%
-(tests/test_fo4.py).
+pfet_01v8_hvt, so its output rises 30% later at tt (116.9 ps against 90.0 ps)
+and its leakage with A high is 50 times lower (0.0105 nW against 0.504 nW in the
+Liberty). Atrail uses pfet_01v8 throughout, as the specification requires.
+tests/test_fo4.py reads the Liberty of atr_inv_1 at the bench's own input
+transitions and load and holds the bench's delays within 5% of it and its
+energy per cycle within 1% at tt. The first release drove the three side copies
+from the ideal source, so the inverter under test saw edges of 30 and 16 ps and
+its mean delay read 62 ps.
 
 6. Sign-off and run times
 =========================

@@ -14,7 +14,9 @@ specification and the plan, and who worked concrete cases through it. A second
 review of the plan later added cases C1 and C2, and the probe rows P1 and P2
 come from simulations of the kit. The table below keeps each
 finding with its failing case, its severity, the fix and the test or run that
-covers it. Where that test comes with a later part of the library, the row names
+covers it. The rows M1 to M8 come from a review of the first landed release, in
+which each finding was shown by a concrete case on the landed cells and
+characteriser. Where that test comes with a later part of the library, the row names
 the part, and the part is on the pending list until it lands.
 
 .. list-table::
@@ -146,3 +148,89 @@ the part, and the part is on the pending list until it lands.
        type compared within 10%.
      - tests/test_models.py and the planted fault
        tests/faults/models_no_pfet_mismatch.patch.
+   * - M1
+     - The fan-out-of-four bench drove its three side copies from the ideal
+       source, so the shaping stage drove the inverter under test alone. Its
+       input edges were 30 and 16 ps against output edges of 89 and 47 ps,
+       and the mean delays read 62 ps (atr_inv_1) and 73 ps (the kit's
+       inv_1) at tt.
+     - medium
+     - Two shaping stages, each driving four copies that each drive four
+       more. The input edge now matches the output edge within 1% at tt, and
+       the mean delays are 83.5 and 97.5 ps (datasheet section 5.3).
+     - tests/test_fo4.py (input edge within 25% of output edge, both edges)
+       and `make compare` of 2026-12-20.
+   * - M2
+     - The tap's stated bench read the current between the rails, which is
+       0 nA both for a tap with no ties and for one whose ntap is strapped
+       to VGND, because the extracted tap is one capacitor either way.
+     - medium
+     - The bench now extracts the drawn tap in Magic and holds each well on
+       the rail that the tap's description declares and the two supplies
+       apart, as read from the labels that share a net.
+     - tests/test_ties.py, and the faults tap_no_ties and tap_ntap_to_vgnd,
+       caught by the rows tap_wells_tied and tap_supplies_apart.
+   * - M3
+     - `make check` rewrote the committed tech/template.tcl before the test
+       that compares it with atrail/template.py, so that test could not fail
+       in CI.
+     - low
+     - `make check` writes build/tech/template.tcl, and a `[[rebuilt]]` entry
+       holds the committed copy equal to it. `make` alone still refreshes the
+       committed copy.
+     - signoff's rebuilt check and tests/test_template.py in `make check`.
+   * - M4
+     - The datasheet credited tests/test_fo4.py with agreement within 1% and
+       5% while the test held 10% and 20%, and called the kit's rise about
+       24% slower where its own table gave 32%.
+     - low
+     - The test now holds the bench within 5% of the Liberty's delays and 1%
+       of its energy at tt, and the datasheet quotes those bounds and the
+       measured 30%.
+     - tests/test_fo4.py; datasheet section 5.3.
+   * - M5
+     - The characteriser took the slew and energy of a multi-state arc from
+       the state with the slowest delay. On sky130_fd_sc_hd__xor2_1, A to X
+       at 1.5 ns and 50 fF, the fall transition read 242 ps where the other
+       state gives 539 ps.
+     - high
+     - One timing and internal_power group per side state, with `when` and
+       `sdf_cond`, and an unconditional timing group whose delay and
+       transition tables are each the worst over the states, point by point.
+     - tests/test_characterise.py: the kit's XOR through ngspice at 1.5 ns
+       and 50 fF, and made-up tables in which the later state has the
+       sharper edge, in both orders.
+   * - M6
+     - On the five by five grid, delays and transitions read between grid
+       points (input transitions near 260 and 950 ps) differed from ngspice
+       by up to 10.7%.
+     - medium
+     - Seven input transitions and seven loads over the same ranges, and
+       `make between`, which reads every table at four points between grid
+       points and holds delay and transition within 5% or 2 ps.
+     - `make between` in `make check`; tests/test_between.py, which also
+       reads grid points back within 0.5% as a second simulation; datasheet
+       section 4.1.
+   * - M7
+     - OpenSTA's report_power stopped with STA-0226 because the power
+       template used input_net_transition, and OpenROAD's global-route slew
+       report failed with no max_transition in the library.
+     - medium
+     - Power templates take input_transition_time, and the library writes
+       default_max_transition and each output's max_transition from the
+       largest slew index.
+     - tests/test_sta.py: report_power and report_check_types -max_slew on a
+       small netlist of the committed libraries, and the old axis, which
+       fails.
+   * - M8
+     - A place-and-route probe placed the mcon on atr_inv_1's A and on
+       atr_conb_1's LO at zero margin from the pin's edge, and one on HI's
+       narrow leg (li1 x 1.15 to 1.355) hanging 0.035 um past the pin at the
+       x = 1.2 track.
+     - low
+     - The template holds a 0.04 um li1 margin around the mcon at each
+       pin's crossing, and no pin meets a li1 track without room for a
+       centred mcon with that margin. A and Y of atr_inv_1 and LO and HI of
+       atr_conb_1 were redrawn, and HI's leg now starts at y = 1.91.
+     - tests/test_pins.py on every cell's LEF, with cases 5 nm past each
+       limit and garbled or missing LEFs. The router probe was not run again.

@@ -4,6 +4,7 @@
 from __future__ import annotations
 
 import itertools
+import subprocess
 import math
 from pathlib import Path
 
@@ -458,3 +459,38 @@ def test_size_comes_from_the_build(tmp_path):
 def test_no_built_lef(tmp_path):
     with pytest.raises(cells.CellError, match="no LEF"):
         characterise.describe(["atr_inv_1"], tmp_path)
+
+
+# the kit's XOR through ngspice, at the grid's far corner
+
+KIT_XOR = cells.Cell("sky130_fd_sc_hd__xor2_1", "static", ("A", "B"), {"X": "A^B"}, 3.22, 2.72)
+
+
+@pytest.fixture(scope="module")
+def kit_xor_far_corner(tmp_path_factory):
+    """The arcs from A of sky130_fd_sc_hd__xor2_1 at 1.5 ns and 50 fF only."""
+    folder = tmp_path_factory.mktemp("kit_xor")
+    command = ["signoff", "extract", str(ROOT / "signoff" / "atr.toml"), KIT_XOR.name,
+               "--out", str(folder / "log"), "--to", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    netlist = folder / f"{KIT_XOR.name}.spice"
+    assert result.returncode == 0 and netlist.is_file(), result.stdout + result.stderr
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(characterise, "SLEWS", (1.5e-9,))
+        patch.setattr(characterise, "LOADS", (0.05e-12,))
+        library = characterise.characterise([KIT_XOR], TT, folder, folder / "runs", 2)
+    output = next(pin for pin in library.cells[0].pins if pin.name == "X")
+    return {arc.state: arc for arc in output.arcs if arc.related == "A"}
+
+
+def test_kit_xor_states_split_delay_and_slew(kit_xor_far_corner):
+    low, high, default = (kit_xor_far_corner[key] for key in ((("B", 0),), (("B", 1),), ()))
+    fall = {name: [arc.timing[name][0][0] for arc in (low, high)] for name in ("cell_fall", "fall_transition")}
+
+    # B=0 falls later but with the sharper edge, so no one state is worst in both
+    assert fall["cell_fall"][0] > fall["cell_fall"][1]
+    assert fall["fall_transition"][1] > 1.5 * fall["fall_transition"][0]
+    assert default.timing["cell_fall"][0][0] == max(fall["cell_fall"])
+    assert default.timing["fall_transition"][0][0] == max(fall["fall_transition"])
+    assert (low.when, high.when, default.when) == ("!B", "B", None)

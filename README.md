@@ -30,12 +30,14 @@ as the sign-off command `signoff`. Python 3.11 runs the flow, with numpy, scipy,
 matplotlib and pytest (`.ci/run` installs them with pip). No named package was
 replaced by another one.
 
-    make          # rebuild every cell, extract, characterise, write the views, print the table
+    make          # refresh the template, rebuild every cell, extract, characterise, write the views
+    make between  # read every Liberty table between grid points against ngspice
     make check    # the test command: rebuild into build/, run the tests and the sign-off
 
-`make` writes the committed views (lef/, lib/, verilog/) from the build. `make
-check` writes only under build/, so the sign-off can hold the committed views
-equal to the rebuilt ones. `make -j` is not needed, because the characteriser
+`make` writes the committed views (lef/, lib/, verilog/) and the template's
+Magic procedures (tech/template.tcl) from the build. `make check` writes only
+under build/, so the sign-off can hold the committed files equal to the rebuilt
+ones. `make -j` is not needed, because the characteriser
 runs its own pool (`JOBS`, by default the core count).
 
 ## Sign-off
