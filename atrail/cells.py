@@ -1,18 +1,20 @@
 # ---------------------------------------------------------------------------
-# cells.py -- cell descriptions: pins, functions and size
+# cells.py -- cell descriptions: pins, functions, ties and size
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
 import itertools
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KINDS = ("static", "tie", "tap", "fill")
 FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S)")
-SUPPLIES = ("VPWR", "VGND", "VPB", "VNB")
+RAILS = ("VPWR", "VGND")
+WELLS = ("VPB", "VNB")
+SUPPLIES = RAILS + WELLS
 
 
 class CellError(RuntimeError):
@@ -27,6 +29,7 @@ class Cell:
     outputs: dict[str, str]
     width: float
     height: float
+    ties: dict[str, str] = field(default_factory=dict)
 
     @property
     def area(self) -> float:
@@ -45,14 +48,39 @@ def lef_size(path: Path) -> tuple[float, float]:
     return float(match.group(1)), float(match.group(2))
 
 
-def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
+def description(name: str, root: Path = ROOT) -> tuple[Path, dict]:
     path = root / "cells" / name / f"{name}.toml"
     if not path.exists():
         raise CellError(f"cell {name}: no description {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CellError(f"cell {name}: {path}: {error}") from None
+
+
+def read_ties(name: str, path: Path, data: dict) -> dict[str, str]:
+    """The [ties] table: each well port and the rail that the cell ties it to."""
+    table = data.get("ties", {})
+    if not isinstance(table, dict):
+        raise CellError(f"cell {name}: {path}: ties must be a table of well = \"rail\"")
+    for well, rail in table.items():
+        if well not in WELLS:
+            raise CellError(f"cell {name}: {path}: ties names {well!r}, "
+                            f"which is no well ({', '.join(WELLS)})")
+        if rail not in RAILS:
+            raise CellError(f"cell {name}: {path}: ties {well} to {rail!r}, "
+                            f"which is no rail ({', '.join(RAILS)})")
+    return dict(table)
+
+
+def ties(name: str, root: Path = ROOT) -> tuple[Path, dict[str, str]]:
+    """The cell's declared ties and the description that holds them."""
+    path, data = description(name, root)
+    return path, read_ties(name, path, data)
+
+
+def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
+    path, data = description(name, root)
 
     kind = data.get("kind")
     if kind not in KINDS:
@@ -67,12 +95,13 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
         if unknown:
             raise CellError(f"cell {name}: {path}: function {function!r} "
                             f"names {', '.join(sorted(unknown))}, which is no input")
+    declared = read_ties(name, path, data)
 
     lef = lef or root / "lef" / f"{name}.lef"
     if not lef.exists():
         raise CellError(f"cell {name}: no LEF {lef}")
     width, height = lef_size(lef)
-    return Cell(name, kind, inputs, outputs, width, height)
+    return Cell(name, kind, inputs, outputs, width, height, declared)
 
 
 # Liberty functions

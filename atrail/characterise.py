@@ -85,14 +85,15 @@ def netlist_path(extracted: Path, name: str) -> Path:
     return extracted / f"{name}.spice"
 
 
-def subckt_ports(name: str, corner: str, path: Path) -> list[str]:
+def subckt_ports(name: str, corner: str | None, path: Path) -> list[str]:
+    where = f"cell {name}, corner {corner}" if corner else f"cell {name}"
     if not path.is_file():
-        raise CharacteriseError(f"cell {name}, corner {corner}: no extracted netlist {path} "
+        raise CharacteriseError(f"{where}: no extracted netlist {path} "
                                 "(run signoff extract signoff/atr.toml)")
     pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
     match = pattern.search(path.read_text())
     if not match:
-        raise CharacteriseError(f"cell {name}, corner {corner}: no .subckt {name} in {path}")
+        raise CharacteriseError(f"{where}: no .subckt {name} in {path}")
     return match.group(1).split()
 
 

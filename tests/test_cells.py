@@ -39,6 +39,11 @@ def test_inverter_description():
     assert list(cell.states()) == [{"A": 0}, {"A": 1}]
 
 
+def test_tap_ties():
+    assert cells.load("atr_tap_1").ties == {"VPB": "VPWR", "VNB": "VGND"}
+    assert cells.load("atr_inv_1").ties == {}
+
+
 def project(tmp_path, text):
     folder = tmp_path / "cells" / "atr_inv_1"
     folder.mkdir(parents=True)
@@ -53,6 +58,10 @@ def project(tmp_path, text):
     ('kind = "static"\ninputs = ["A"]\n[outputs]\nY = "!B"\n', "names B, which is no input"),
     ('kind = "static"\ninputs = ["A"]\n[outputs]\nY = "!(A"\n', "unbalanced"),
     ('kind = "static"\ninputs = ["A"\n', "atr_inv_1.toml"),
+    ('kind = "tap"\nties = "VPWR"\n', "ties must be a table"),
+    ('kind = "tap"\n[ties]\nVDD = "VPWR"\n', "ties names 'VDD', which is no well"),
+    ('kind = "tap"\n[ties]\nVPB = "VPB"\n', "ties VPB to 'VPB', which is no rail"),
+    ('kind = "tap"\n[ties]\nVNB = 0\n', "ties VNB to 0, which is no rail"),
 ])
 def test_garbled_description_fails(tmp_path, text, message):
     root = project(tmp_path, text)
