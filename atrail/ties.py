@@ -184,7 +184,11 @@ def judge(cell: str, ties: dict[str, str], extraction: Extraction) -> Verdict:
         if name not in extraction.ports:
             raise TiesError(f"cell {cell}: {path} has no port label {name}")
     for port, layers in sorted(extraction.ports.items()):
-        if port not in ties and layers & set(WELL_LAYERS):
+        on_well = bool(layers & set(WELL_LAYERS))
+        if port in ties and not on_well:
+            raise TiesError(f"cell {cell}: {path}: port {port} is labelled on "
+                            f"{', '.join(sorted(layers))}, not on a well")
+        if port not in ties and on_well:
             raise TiesError(f"cell {cell}: {path}: port {port} is drawn on a well, "
                             "and the cell declares no tie for it")
 

@@ -149,6 +149,11 @@ def test_missing_label_fails():
         ties.judge(TAP, DECLARED, extraction("missing_label.ext"))
 
 
+def test_well_label_on_metal_fails():
+    with pytest.raises(ties.TiesError, match="port VPB is labelled on m1, not on a well"):
+        ties.judge(TAP, DECLARED, extraction("well_label_on_metal.ext"))
+
+
 def test_undeclared_well_fails():
     with pytest.raises(ties.TiesError, match="port VNB is drawn on a well, and the cell declares no tie"):
         ties.judge(TAP, {"VPB": "VPWR"}, extraction("atr_tap_1.ext"))
