@@ -389,12 +389,19 @@ The library is signed off by `signoff run signoff/atr.toml`, which CI runs whole
 after rebuilding every view. The run of 2026-12-20 on a clean clone ended SIGNOFF
 OPEN: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec,
 rebuilt and faults passed for the three cells, and the routed check is open
-because no block is routed yet. The tap has no logic, so its stated bench
-(benches/tap.sp) stands in for the logic and arcs checks. It holds the current
-between the rails, with the wells biased, below 1 nA at tt and ss. The extracted
-netlist of the tap contains no device, so the bench shows that no path joins the
-rails. Its ties to the wells are judged by the routed check, once a block
-exists.
+because no block is routed yet.
+
+The tap has no logic, so its stated bench stands in for the logic and arcs
+checks. The bench (`python3 -m atrail.ties atr_tap_1`) extracts the built GDS of
+the tap in Magic and reads which port labels share a net. It holds the nwell
+(VPB) on VPWR and the pwell (VNB) on VGND, as the tap's description declares,
+and no net may join the two supplies. These are the rows tap_wells_tied and
+tap_supplies_apart, each at least 1. The first release read the current between
+the rails instead, which could not fail: the extracted tap is one capacitor
+between VGND and VPWR, so that bench read 0 nA both for a tap with no ties and
+for one whose ntap was strapped to VGND. The planted faults tap_no_ties and
+tap_ntap_to_vgnd show that each row catches such a tap. The check reads
+connectivity only, so the size of a tap and its resistance are not judged.
 
 The stage times below were printed by `make check` in two runs of 2026-12-20 on
 this machine: CI on a clean clone with an empty HOME on eight cores, and the
