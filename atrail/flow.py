@@ -5,12 +5,16 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build")
+
+# Magic complaints that leave the exit code at 0 and the views half written
+MAGIC_COMPLAINTS = re.compile(r"^(Error|layout error)\b|Exactly one label may be present", re.M)
 
 
 class FlowError(RuntimeError):
@@ -97,6 +101,10 @@ def layout(cell: str, build: Path = BUILD) -> Path:
     lef = folders["lef"] / f"{cell}.lef"
     if result.returncode != 0 or not gds.exists() or not lef.exists():
         raise FlowError(f"cell {cell}: Magic failed on {script} (log {log})")
+    complaint = MAGIC_COMPLAINTS.search(result.stdout + result.stderr)
+    if complaint:
+        line = (result.stdout + result.stderr)[complaint.start():].splitlines()[0]
+        raise FlowError(f"cell {cell}: Magic complained on {script}: {line.strip()} (log {log})")
     lef.write_text(f"# {cell}.lef -- abstract written by Magic's lef write from "
                    f"cells/{cell}/{cell}.tcl (make layout); do not edit\n" + lef.read_text())
     return gds

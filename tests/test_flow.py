@@ -60,6 +60,15 @@ def test_garbled_layout_script_fails(tmp_path, monkeypatch):
         flow.layout("atr_inv_1", build=tmp_path / "build")
 
 
+def test_port_command_on_two_labels_fails(tmp_path, monkeypatch):
+    folder = copy_cell(tmp_path, monkeypatch)
+    script = folder / "atr_inv_1.tcl"
+    text = script.read_text().replace("atr::finish", "box 0um 0um 0.96um 3.33um\n::magic::port class input\natr::finish")
+    script.write_text(text)
+    with pytest.raises(flow.FlowError, match="Magic complained .*Exactly one label may be present"):
+        flow.layout("atr_inv_1", build=tmp_path / "build")
+
+
 def test_layout_writes_views(tmp_path):
     flow.layout("atr_tap_1", build=tmp_path)
     lef = (tmp_path / "lef" / "atr_tap_1.lef").read_text()
