@@ -117,35 +117,69 @@ def state_groups(output: libread.Group, side: characterise.Side, several: bool) 
     return found
 
 
-def readings(cell: cells.Cell, corner: corners.Corner, library: libread.Library, side: characterise.Side,
-             several: bool, figures: dict, where: str) -> list[Reading]:
+def output_pin(library: libread.Library, cell: str, output: str, where: str) -> libread.Group:
     try:
-        output = library.cell(cell.name).child("pin", side.output)
+        pin = library.cell(cell).child("pin", output)
     except libread.LibertyError as error:
         raise BetweenError(f"{where}: {error}") from None
-    if output is None:
-        raise BetweenError(f"{where}: no pin {side.output} in the Liberty")
+    if pin is None:
+        raise BetweenError(f"{where}: no pin {output} in the Liberty")
+    return pin
+
+
+def read_table(group: libread.Group, kind: str, slew: float, load: float,
+               library: libread.Library, where: str) -> float:
+    """A table of the group at one point, in s or J."""
+    table = group.lookup(kind)
+    if table is None:
+        raise BetweenError(f"{where}: no {kind} table")
+    try:
+        value = interpolate(table, slew / library.time_unit, load / library.capacitance_unit)
+    except BetweenError as error:
+        raise BetweenError(f"{where}: {error}") from None
+    return value * (library.time_unit if kind in TIMES else library.energy_unit)
+
+
+def readings(cell: str, corner: str, library: libread.Library, side: characterise.Side,
+             several: bool, simulated: dict, where: str) -> list[Reading]:
+    """The tables of one side state against its own simulation."""
+    output = output_pin(library, cell, side.output, where)
     try:
         groups = state_groups(output, side, several)
     except BetweenError as error:
         raise BetweenError(f"{where}: {error}") from None
 
-    scales = {"delay": library.time_unit, "slew": library.time_unit, "energy": library.energy_unit}
-    simulated = characterise.arc_points(figures, side, corner.vdd, where, SLEWS, LOADS)
     found = []
     for (i, j), edges in sorted(simulated.items()):
-        slew, load = SLEWS[i], LOADS[j]
         for kind, (edge, field) in KINDS.items():
             group = groups["timing" if kind in TIMES else "internal_power"]
-            table = group.lookup(kind)
-            if table is None:
-                raise BetweenError(f"{where}: no {kind} table")
-            try:
-                value = interpolate(table, slew / library.time_unit, load / library.capacitance_unit)
-            except BetweenError as error:
-                raise BetweenError(f"{where}: {error}") from None
-            found.append(Reading(cell.name, corner.name, f"{side.pin}->{side.output} {side.text}", kind,
-                                 slew, load, value * scales[field], getattr(edges[edge], field)))
+            value = read_table(group, kind, SLEWS[i], LOADS[j], library, where)
+            found.append(Reading(cell, corner, f"{side.pin}->{side.output} {side.text}", kind,
+                                 SLEWS[i], LOADS[j], value, getattr(edges[edge], field)))
+    return found
+
+
+def default_readings(cell: str, corner: str, library: libread.Library, pin: str, output: str,
+                     simulated: list[dict], where: str) -> list[Reading]:
+    """The unconditional arc over several states against the worst of their simulations.
+
+    Its tables are the worst of the states at each grid point, and between
+    points that reading can stand above every state where the worst changes
+    hands, so it is read here as the states are.
+    """
+    groups = [group for group in output_pin(library, cell, output, where).children("timing")
+              if group.get("related_pin") == pin and group.get("when") is None]
+    if len(groups) != 1:
+        raise BetweenError(f"{where}: {len(groups)} unconditional timing groups from {pin}")
+
+    found = []
+    for i, j in sorted(simulated[0]):
+        for kind in TIMES:
+            edge, field = KINDS[kind]
+            worst_state = max(getattr(states[i, j][edge], field) for states in simulated)
+            value = read_table(groups[0], kind, SLEWS[i], LOADS[j], library, where)
+            found.append(Reading(cell, corner, f"{pin}->{output} any", kind,
+                                 SLEWS[i], LOADS[j], value, worst_state))
     return found
 
 
@@ -181,11 +215,19 @@ def measure(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
         raise BetweenError(f"no static cell among {', '.join(names)}, so no table to read between points")
 
     results = spice.run_pool([plan[0] for plan in plans], runs, workers)
-    found = []
+    found, merged = [], {}
     for job, cell, corner, library, side, several in plans:
         where = (f"cell {cell.name}, corner {corner.name}, deck {characterise.deck_of(runs, job.name)}, "
                  f"Liberty {library.path}, arc {side.pin} to {side.output} when {side.text}")
-        found += readings(cell, corner, library, side, several, results[job.name], where)
+        simulated = characterise.arc_points(results[job.name], side, corner.vdd, where, SLEWS, LOADS)
+        found += readings(cell.name, corner.name, library, side, several, simulated, where)
+        if several:
+            key = (cell.name, corner.name, side.pin, side.output)
+            merged.setdefault(key, (library, []))[1].append(simulated)
+
+    for (cell, corner, pin, output), (library, simulated) in merged.items():
+        where = f"cell {cell}, corner {corner}, Liberty {library.path}, arc {pin} to {output} over its states"
+        found += default_readings(cell, corner, library, pin, output, simulated, where)
     return found
 
 

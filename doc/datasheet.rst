@@ -257,6 +257,15 @@ the top grid cell of input transition (0.6507 to 1.5 ns) and is within 0.2
 points of the bound, so a cell with a more curved delay there can miss. The
 check then fails, and the cell goes on the pending list.
 
+Where an arc has several side states, the check reads each state's tables
+against its own simulation and the unconditional tables against the worst of
+the states at the same point. Those tables take the worst state at each grid
+point, so between points they can read above every state where the worst
+state changes. This library has no such arc yet. A probe of the kind-models
+arcs check of `signoff`, on sky130_fd_sc_hd__xor2_1 characterised this way,
+found the unconditional B to X rise transition at ss 7.1% above ngspice at 466.5
+ps and 3.66 fF, a point that the four points of `make between` do not reach.
+
 5. Measured figures
 ===================
 

@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # test_between.py -- table readings between grid points
 # ---------------------------------------------------------------------------
+import itertools
 from pathlib import Path
 
 import pytest
 
-from atrail import between, characterise, corners, libread
+from atrail import between, cells, characterise, corners, liberty, libread
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
@@ -128,3 +129,52 @@ def test_grid_points_read_back_the_characteriser(tmp_path, monkeypatch):
             assert abs(item.error_pct) < 0.5, item
         else:
             assert abs(item.error) < 0.02e-15, item
+
+
+# the unconditional arc over several states
+
+XOR = cells.Cell("atr_xor2_1", "static", ("A", "B"), {"Y": "A^B"}, 2.88, 3.33)
+
+
+def xor_library(tmp_path: Path) -> libread.Library:
+    """Characterised-looking XOR tables, flat but for one rising slew."""
+    tables = {}
+    for side in characterise.sides(XOR):
+        record = []
+        for key in itertools.product(range(len(characterise.SLEWS)), range(len(characterise.LOADS))):
+            edges = []
+            for rises in (side.rising, not side.rising):
+                slew = 6e-11 if rises and side.state == (("B", 1),) else 3e-11
+                edges += [2e-11, slew, 5e-15, 2.5e-15, TT.vdd if rises else 0.0]
+            record += [float(key[0]), float(key[1])] + edges
+        tables[side] = characterise.arc_points({"point": record}, side, TT.vdd, "fake")
+    cell = characterise.assemble(XOR, TT, tables, (("!A&!B", 1e-12),))
+    path = tmp_path / TT.liberty
+    path.write_text(liberty.write(liberty.Library(TT, characterise.SLEWS, characterise.LOADS, (cell,))))
+    return libread.read(path)
+
+
+def simulated(rise_slew: float) -> dict:
+    edge = characterise.Edge(2e-11, rise_slew, 5e-15, 2.5e-15, TT.vdd)
+    fall = characterise.Edge(2e-11, 3e-11, 5e-15, 2.5e-15, 0.0)
+    return {(i, j): {"rise": edge, "fall": fall} for i in (0, 1) for j in (0, 1)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_default_arc_against_the_worst_state(tmp_path, reverse):
+    library = xor_library(tmp_path)
+    states = [simulated(3e-11), simulated(6.2e-11)]
+    found = between.default_readings("atr_xor2_1", "tt", library, "A", "Y",
+                                     states[::-1] if reverse else states, "fake")
+    rising = [item for item in found if item.kind == "rise_transition"]
+    assert len(rising) == 4 and {item.arc for item in rising} == {"A->Y any"}
+    for item in rising:
+        assert item.simulated == 6.2e-11
+        assert item.table == pytest.approx(6e-11)
+        assert item.within
+
+
+def test_default_arc_missing(tmp_path):
+    library = xor_library(tmp_path)
+    with pytest.raises(between.BetweenError, match="0 unconditional timing groups from C"):
+        between.default_readings("atr_xor2_1", "tt", library, "C", "Y", [simulated(3e-11)], "fake")
