@@ -426,34 +426,41 @@ budgets are those of the plan for two cores.
      - 2 cores
      - budget (2 cores)
    * - install (.ci/run)
-     - 11
+     - 16
      - not run
      - 180
    * - netlist, layout, extract (3 cells)
-     - 3.1
-     - 3.6
+     - 5.0
+     - 8.4
      - 120 (11 cells)
    * - characterise (tt, ss)
-     - 1.6
-     - 1.6
+     - 5.9
+     - 7.1
      - 600
    * - verilog
-     - 0.1
-     - 0.1
+     - 0.2
+     - 0.4
      - (in characterise)
+   * - between
+     - 0.8
+     - 1.1
+     - none set
    * - pytest
-     - 56.5
-     - 142.4
+     - 129.3
+     - 292.0
      - 120
    * - signoff run, with faults
-     - 34.6
-     - 50.5
-     - 1200, now replaced by the measured 50.5
+     - 67.4
+     - 83.4
+     - 1200, now replaced by the measured 83.4
    * - whole CI run
-     - 109
-     - not run
+     - 228
+     - not run (make check alone, 397)
      - 3600
 
-pytest exceeds its two-core line by 22 s. Most of it is the comparison of 30
+pytest exceeds its two-core line by 172 s. Most of it is the comparison of 30
 Monte Carlo runs of the whole kit library against the trimmed include, at about
-5 s of model loading a run.
+5 s of model loading a run, and the 1000-device mismatch comparison. The seven
+by seven grid doubled the inverter's characterisation in the tests, and the
+fan-out-of-four bench and the tap's Magic runs added the rest. The whole check
+stays far inside the 60 minutes that CI allows.
