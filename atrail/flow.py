@@ -74,6 +74,22 @@ def netlist(cell: str, build: Path = BUILD) -> Path:
     return target
 
 
+def magic(runner: Path, log: Path, timeout: float | None = None) -> subprocess.CompletedProcess:
+    """Run a Tcl script in batch Magic under the kit's magicrc, from the script's folder."""
+    rcfile = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), runner.name],
+                            capture_output=True, text=True, cwd=runner.parent, timeout=timeout)
+    log.write_text(result.stdout + result.stderr)
+    return result
+
+
+def complaint(result: subprocess.CompletedProcess) -> str | None:
+    """The first line of a Magic complaint that left the exit code at 0."""
+    text = result.stdout + result.stderr
+    found = MAGIC_COMPLAINTS.search(text)
+    return text[found.start():].splitlines()[0].strip() if found else None
+
+
 def layout(cell: str, build: Path = BUILD) -> Path:
     """Draw the cell in Magic; writes the .mag, GDS and LEF views."""
     script = source(cell, ".tcl")
@@ -83,7 +99,6 @@ def layout(cell: str, build: Path = BUILD) -> Path:
     for name, suffix in (("gds", ".gds"), ("lef", ".lef"), ("mag", ".mag")):
         (folders[name] / f"{cell}{suffix}").unlink(missing_ok=True)
 
-    rcfile = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
     runner = folders["mag"] / f"{cell}.run.tcl"
     runner.write_text(
         "if {[catch {source " + str(script) + "} message]} {\n"
@@ -91,20 +106,16 @@ def layout(cell: str, build: Path = BUILD) -> Path:
         "    exit 1\n"
         "}\n"
         "quit -noprompt\n")
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), runner.name],
-        capture_output=True, text=True, cwd=folders["mag"])
     log = folders["mag"] / f"{cell}.log"
-    log.write_text(result.stdout + result.stderr)
+    result = magic(runner, log)
 
     gds = folders["gds"] / f"{cell}.gds"
     lef = folders["lef"] / f"{cell}.lef"
     if result.returncode != 0 or not gds.exists() or not lef.exists():
         raise FlowError(f"cell {cell}: Magic failed on {script} (log {log})")
-    complaint = MAGIC_COMPLAINTS.search(result.stdout + result.stderr)
-    if complaint:
-        line = (result.stdout + result.stderr)[complaint.start():].splitlines()[0]
-        raise FlowError(f"cell {cell}: Magic complained on {script}: {line.strip()} (log {log})")
+    line = complaint(result)
+    if line:
+        raise FlowError(f"cell {cell}: Magic complained on {script}: {line} (log {log})")
     lef.write_text(f"# {cell}.lef -- abstract written by Magic's lef write from "
                    f"cells/{cell}/{cell}.tcl (make layout); do not edit\n" + lef.read_text())
     return gds

@@ -40,7 +40,6 @@ def extract(cell: str, build: Path = flow.BUILD, run: Path | None = None) -> Pat
     ext = folder / f"{cell}.ext"
     ext.unlink(missing_ok=True)
 
-    rcfile = flow.pdk_root() / f"{KIT}/libs.tech/magic/{KIT}.magicrc"
     runner = folder / "extract.tcl"
     runner.write_text(
         "if {[catch {\n"
@@ -59,20 +58,20 @@ def extract(cell: str, build: Path = flow.BUILD, run: Path | None = None) -> Pat
         "quit -noprompt\n")
 
     log = folder / f"{cell}.log"
-    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), runner.name]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, cwd=folder,
-                                timeout=MAGIC_SECONDS)
+        result = flow.magic(runner, log, MAGIC_SECONDS)
     except FileNotFoundError:
         raise TiesError(f"cell {cell}: magic is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise TiesError(f"cell {cell}: Magic took over {MAGIC_SECONDS} s "
                         f"to extract {gds}") from None
-    log.write_text(result.stdout + result.stderr)
 
     if result.returncode != 0 or not ext.exists():
         raise TiesError(f"cell {cell}: Magic failed to extract {gds} "
                         f"(exit {result.returncode}, log {log})")
+    line = flow.complaint(result)
+    if line:
+        raise TiesError(f"cell {cell}: Magic complained while extracting {gds}: {line} (log {log})")
     return ext
 
 
