@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KINDS = ("static", "tie", "tap", "fill")
+KINDS = ("static", "tie", "tap", "fill", "sabl")
 FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S)")
 RAILS = ("VPWR", "VGND")
 WELLS = ("VPB", "VNB")
@@ -30,6 +30,14 @@ class Cell:
     width: float
     height: float
     ties: dict[str, str] = field(default_factory=dict)
+    clock: str | None = None
+    pairs: tuple[tuple[str, str], ...] = ()
+
+    @property
+    def pins(self) -> tuple[str, ...]:
+        """Signal pins: inputs, then the clock, then the outputs."""
+        clock = (self.clock,) if self.clock else ()
+        return (*self.inputs, *clock, *self.outputs)
 
     @property
     def area(self) -> float:
@@ -96,12 +104,41 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
             raise CellError(f"cell {name}: {path}: function {function!r} "
                             f"names {', '.join(sorted(unknown))}, which is no input")
     declared = read_ties(name, path, data)
+    clock, pairs = read_clock(name, path, data, inputs, outputs)
 
     lef = lef or root / "lef" / f"{name}.lef"
     if not lef.exists():
         raise CellError(f"cell {name}: no LEF {lef}")
     width, height = lef_size(lef)
-    return Cell(name, kind, inputs, outputs, width, height, declared)
+    return Cell(name, kind, inputs, outputs, width, height, declared, clock, pairs)
+
+
+def read_clock(name: str, path: Path, data: dict, inputs: tuple, outputs: dict):
+    """The clock pin and the dual-rail pairs of a clocked cell, checked."""
+    kind = data.get("kind")
+    clock, pairs = data.get("clock"), data.get("pairs", [])
+    if kind != "sabl":
+        if clock is not None or pairs:
+            raise CellError(f"cell {name}: {path}: only a sabl cell has a clock and pairs")
+        return None, ()
+    if not isinstance(clock, str) or not clock:
+        raise CellError(f"cell {name}: {path}: a sabl cell needs clock = \"PIN\"")
+    if clock in inputs or clock in outputs:
+        raise CellError(f"cell {name}: {path}: clock {clock} is also a data pin")
+    found, seen = [], []
+    for pair in pairs:
+        if not (isinstance(pair, list) and len(pair) == 2 and all(isinstance(pin, str) for pin in pair)):
+            raise CellError(f"cell {name}: {path}: pair {pair!r} is not two pin names")
+        found.append(tuple(pair))
+        seen += pair
+    signals = set(inputs) | set(outputs)
+    if sorted(seen) != sorted(signals) or len(set(seen)) != len(seen):
+        raise CellError(f"cell {name}: {path}: pairs must hold every data pin exactly once, "
+                        f"not {', '.join(seen) or 'none'}")
+    for true, false in found:
+        if (true in inputs) != (false in inputs):
+            raise CellError(f"cell {name}: {path}: pair {true}, {false} joins an input to an output")
+    return clock, tuple(found)
 
 
 # Liberty functions

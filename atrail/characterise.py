@@ -100,7 +100,7 @@ def subckt_ports(name: str, corner: str | None, path: Path) -> list[str]:
 def port_nodes(cell: cells.Cell, corner: str, path: Path) -> list[str]:
     """The deck's node for each port of the subcircuit, in order."""
     nodes = []
-    pins = set(cell.inputs) | set(cell.outputs)
+    pins = set(cell.pins)
     ports = subckt_ports(cell.name, corner, path)
     for port in ports:
         if port in SUPPLY_PORTS:
@@ -283,6 +283,9 @@ def arc_name(cell: cells.Cell, side: Side, index: int) -> str:
 
 
 def jobs(cell: cells.Cell, corner: corners.Corner, path: Path) -> list[spice.Job]:
+    if cell.kind == "sabl":
+        from . import clocked
+        return clocked.jobs(cell, corner, path)
     if cell.kind not in ("static", "tie"):
         return []
     port_nodes(cell, corner.name, path)
@@ -454,6 +457,12 @@ def assemble(cell: cells.Cell, corner: corners.Corner, arcs: dict[Side, dict],
 
 def collect(cell: cells.Cell, corner: corners.Corner, results: dict, cell_jobs: list[spice.Job],
             runs: Path, notes: list[str] | None = None) -> liberty.Cell:
+    if cell.kind == "sabl":
+        from . import clocked
+        figures = clocked.gather(cell, corner, results, cell_jobs,
+                                 lambda job: f"cell {cell.name}, corner {corner.name}, "
+                                             f"deck {deck_of(runs, job.name)}")
+        return clocked.assemble(cell, corner, figures)
     if cell.kind not in ("static", "tie"):
         return liberty.Cell(cell.name, cell.area)
     arcs, leakages = {}, ()

@@ -23,6 +23,12 @@ SLEW_DERATE = 1.0
 DELAY_TEMPLATE = "atr_delay_template"
 POWER_TEMPLATE = "atr_power_template"
 TIMING_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLES_OF_TYPE = {
+    "combinational": TIMING_TABLES,
+    "rising_edge": ("cell_rise", "rise_transition"),
+    "clear": ("cell_fall", "fall_transition"),
+}
+CONSTRAINT_TYPES = ("setup_rising", "hold_rising")
 POWER_TABLES = ("rise_power", "fall_power")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 
@@ -52,6 +58,7 @@ class Arc:
     timing: dict[str, tuple[tuple[float, ...], ...]]
     power: dict[str, tuple[tuple[float, ...], ...]]
     state: tuple[tuple[str, int], ...] = ()
+    timing_type: str = "combinational"
 
     @property
     def when(self) -> str | None:
@@ -60,6 +67,25 @@ class Arc:
     @property
     def sdf_cond(self) -> str | None:
         return " && ".join(f"{pin} == 1'b{value}" for pin, value in self.state) or None
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """A scalar setup or hold of a data pin against its clock, in s."""
+
+    related: str
+    kind: str
+    rise: float
+    fall: float
+
+
+@dataclass(frozen=True)
+class FlipFlop:
+    state: str
+    inverse: str
+    clocked_on: str
+    next_state: str
+    clear: str
 
 
 @dataclass(frozen=True)
@@ -72,6 +98,10 @@ class Pin:
     max_capacitance: float | None = None
     max_transition: float | None = None
     arcs: tuple[Arc, ...] = ()
+    constraints: tuple[Constraint, ...] = ()
+    clock: bool = False
+    min_pulse_width_high: float | None = None
+    min_pulse_width_low: float | None = None
 
 
 @dataclass(frozen=True)
@@ -82,6 +112,10 @@ class Cell:
     area: float
     pins: tuple[Pin, ...] = ()
     leakage: tuple[tuple[str | None, float], ...] = ()
+    flip_flops: tuple[FlipFlop, ...] = ()
+    # data-to-output delay and slew tables of a clocked cell, by output; they
+    # have no place in the ff form and are written apart from the Liberty
+    data_to_output: dict = field(default_factory=dict)
 
     @property
     def cell_leakage(self) -> float | None:
@@ -214,18 +248,22 @@ def table(kind: str, template: str, values, scale: float, shape: tuple[int, int]
 def timing_group(arc: Arc, shape, what: str) -> list[str]:
     if arc.sense not in SENSES:
         raise LibertyError(f"{what}: timing_sense {arc.sense!r} is not one of {', '.join(SENSES)}")
-    missing = [kind for kind in TIMING_TABLES if kind not in arc.timing]
+    if arc.timing_type not in TABLES_OF_TYPE:
+        raise LibertyError(f"{what}: timing_type {arc.timing_type!r} is not one of "
+                           f"{', '.join(TABLES_OF_TYPE)}")
+    kinds = TABLES_OF_TYPE[arc.timing_type]
+    missing = [kind for kind in kinds if kind not in arc.timing]
     if missing:
         raise LibertyError(f"{what}: no {', '.join(missing)}")
     lines = [
         "      timing () {",
         f'        related_pin : "{arc.related}";',
         f"        timing_sense : {arc.sense};",
-        "        timing_type : combinational;",
+        f"        timing_type : {arc.timing_type};",
     ]
     if arc.state:
         lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.sdf_cond}";']
-    for kind in TIMING_TABLES:
+    for kind in kinds:
         lines += table(kind, DELAY_TEMPLATE, arc.timing[kind], TIME, shape, what)
     return lines + ["      }"]
 
@@ -239,6 +277,22 @@ def power_group(arc: Arc, shape, what: str) -> list[str]:
         lines.append(f'        when : "{arc.when}";')
     for kind in POWER_TABLES:
         lines += table(kind, POWER_TEMPLATE, arc.power[kind], ENERGY, shape, what)
+    return lines + ["      }"]
+
+
+def constraint_group(constraint: Constraint, what: str) -> list[str]:
+    if constraint.kind not in CONSTRAINT_TYPES:
+        raise LibertyError(f"{what}: constraint {constraint.kind!r} is not one of "
+                           f"{', '.join(CONSTRAINT_TYPES)}")
+    what = f"{what} {constraint.kind}"
+    lines = [
+        "      timing () {",
+        f'        related_pin : "{constraint.related}";',
+        f"        timing_type : {constraint.kind};",
+    ]
+    for edge in ("rise", "fall"):
+        value = number(getattr(constraint, edge), f"{what} {edge}_constraint", TIME)
+        lines += [f"        {edge}_constraint (scalar) {{", f'          values ("{value}");', "        }"]
     return lines + ["      }"]
 
 
@@ -259,6 +313,12 @@ def pin_group(pin: Pin, shape, what: str) -> list[str]:
             f"      rise_capacitance : {rise};",
             f"      fall_capacitance : {fall};",
         ]
+    if pin.clock:
+        lines.append("      clock : true;")
+        for edge in ("high", "low"):
+            width = getattr(pin, f"min_pulse_width_{edge}")
+            lines.append(f"      min_pulse_width_{edge} : "
+                         f"{positive(width, f'{what} min_pulse_width_{edge}', TIME)};")
     if pin.function is not None:
         lines.append(f'      function : "{pin.function}";')
     if pin.max_capacitance is not None:
@@ -271,6 +331,8 @@ def pin_group(pin: Pin, shape, what: str) -> list[str]:
             lines += power_group(arc, shape, f"{what} from {arc.related} when {arc.when or 'any'}")
     for arc in arcs:
         lines += timing_group(arc, shape, f"{what} from {arc.related} when {arc.when or 'any'}")
+    for constraint in sorted(pin.constraints, key=lambda item: (item.related, item.kind)):
+        lines += constraint_group(constraint, f"{what} against {constraint.related}")
     return lines + ["    }"]
 
 
@@ -293,6 +355,14 @@ def cell_group(cell: Cell, shape, corner: Corner) -> list[str]:
             f"    pg_pin ({name}) {{",
             f"      voltage_name : {name};",
             f"      pg_type : {pg_type};",
+            "    }",
+        ]
+    for flop in cell.flip_flops:
+        lines += [
+            f"    ff ({flop.state}, {flop.inverse}) {{",
+            f'      clocked_on : "{flop.clocked_on}";',
+            f'      next_state : "{flop.next_state}";',
+            f'      clear : "{flop.clear}";',
             "    }",
         ]
     for pin in sorted(cell.pins, key=lambda pin: pin.name):
