@@ -1,0 +1,277 @@
+# ---------------------------------------------------------------------------
+# sabl.tcl -- shared frame of the SABL gates
+# ---------------------------------------------------------------------------
+# Sourced after template.tcl. Coordinates of a half are measured from that
+# half's own outer edge, so the right half is the mirror image of the left.
+
+namespace eval sabl {
+    variable width  0
+    variable axis   0
+    variable pins
+
+    # device rows
+    variable ndiff_bottom   0.60
+    variable ndiff_top      1.25
+    variable bridge_bottom  0.83
+    variable pdiff_bottom   1.92
+    variable pdiff_small    2.50
+    variable pdiff_top      2.92
+    variable gate_low       0.47
+    variable gate_high      3.05
+
+    # contact cut rows
+    variable ncut           {0.66 1.19}
+    variable pcut           {1.98 2.86}
+    variable pcut_small     {2.56 2.86}
+
+    # poly contact rows: A and B carry the cross wires, U the input pads; the
+    # foot pad sits higher so that its implant keeps 0.27 from the sense pad's
+    # and Magic draws no bridge of it beside the p contact
+    variable row
+    array set row {
+        A   {1.44 1.61}
+        B   {1.78 1.95}
+        U   {1.99 2.16}
+        L   {1.44 1.61}
+        foot {2.08 2.25}
+    }
+
+    # li1 lane under the n diffusion
+    variable lane           {0.255 0.425}
+
+    # met1 tracks
+    variable track
+    array set track {
+        foot    0.555
+        low     0.925
+        mid     1.295
+        sense   1.665
+        clock   2.035
+        upper   2.405
+        top     2.775
+    }
+
+    # outer columns of a half
+    variable out_y          0.26
+    variable out_gate       0.50
+    variable out_rail       0.74
+    variable foot_gate      1.19
+    variable foot_f         1.43
+}
+
+# ---------------------------------------------------------------------------
+# mirrored drawing
+# ---------------------------------------------------------------------------
+proc sabl::setup {width} {
+    set sabl::width $width
+    set sabl::axis [expr {$width / 2.0}]
+    array unset sabl::pins
+}
+
+proc sabl::x {side x} {
+    if {$side eq "left"} {return $x}
+    return [expr {$sabl::width - $x}]
+}
+
+proc sabl::box {side layer x1 y1 x2 y2} {
+    set a [sabl::x $side $x1]
+    set b [sabl::x $side $x2]
+    if {$a > $b} {lassign [list $a $b] b a}
+    atr::rect $layer [format %.3f $a] $y1 [format %.3f $b] $y2
+}
+
+# ---------------------------------------------------------------------------
+# device helpers
+# ---------------------------------------------------------------------------
+# gate poly from low to high, transistor where it crosses the diffusion rows
+proc sabl::gate {side x low high args} {
+    set x1 [expr {$x - 0.075}]
+    set x2 [expr {$x + 0.075}]
+    sabl::box $side poly $x1 $low $x2 $high
+    foreach {type y1 y2} $args {
+        sabl::box $side $type $x1 $y1 $x2 $y2
+    }
+}
+
+proc sabl::cut {side layer x y1 y2} {
+    sabl::box $side $layer [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# li1 strap over a contact column
+proc sabl::strap {side x y1 y2} {
+    sabl::box $side locali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+}
+
+# poly contact with its pad; the pad runs from left to right edge
+proc sabl::pad {side x cut {left ""} {right ""}} {
+    lassign $cut y1 y2
+    if {$left eq ""} {set left [expr {$x - 0.135}]}
+    if {$right eq ""} {set right [expr {$x + 0.135}]}
+    sabl::box $side poly $left [expr {$y1 - 0.08}] $right [expr {$y2 + 0.08}]
+    sabl::cut $side polycont $x $y1 $y2
+}
+
+# li1 landing of a pin, 0.25 wide on a track
+proc sabl::landing {side x y1 y2} {
+    sabl::box $side locali [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
+}
+
+# mcon with its met1 pad
+proc sabl::via {side x y} {
+    sabl::cut $side viali $x [expr {$y - 0.085}] [expr {$y + 0.085}]
+    sabl::box $side metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] \
+        [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# horizontal met1 on a track
+proc sabl::run {side x1 x2 y} {
+    sabl::box $side metal1 $x1 [expr {$y - 0.07}] $x2 [expr {$y + 0.07}]
+}
+
+proc sabl::pin {side name x1 y1 x2 y2} {
+    set a [sabl::x $side $x1]
+    set b [sabl::x $side $x2]
+    if {$a > $b} {lassign [list $a $b] b a}
+    set sabl::pins($name) [list [format %.3f $a] $y1 [format %.3f $b] $y2]
+}
+
+# ports in the order of the schematic
+proc sabl::label {names} {
+    foreach {name direction} $names {
+        lassign $sabl::pins($name) x1 y1 x2 y2
+        atr::pin $name $x1 $y1 $x2 $y2 $direction
+    }
+}
+
+# ---------------------------------------------------------------------------
+# one rail: precharge, cross-coupled pair, output inverter and its pin
+# ---------------------------------------------------------------------------
+# wire_row carries this rail's sense node to the far gate column; pad_row
+# takes the other rail's wire on this rail's own cross gate.
+proc sabl::rail {side output wire_row pad_row} {
+    variable axis
+    variable out_y
+    variable out_gate
+    variable out_rail
+    variable ndiff_bottom
+    variable ndiff_top
+    variable bridge_bottom
+    variable pdiff_bottom
+    variable pdiff_small
+    variable pdiff_top
+    variable gate_low
+    variable gate_high
+    variable ncut
+    variable pcut
+    variable pcut_small
+    variable row
+    variable lane
+    variable track
+
+    set sense     [expr {$axis - 1.06}]
+    set cross     [expr {$axis - 0.82}]
+    set inner     [expr {$axis - 0.58}]
+    set charge    [expr {$axis - 1.30}]
+    set supply    [expr {$axis - 1.54}]
+    set clock_pin [expr {$axis - 1.44}]
+    set cross_cut [expr {$axis - 0.64}]
+
+    # output inverter
+    sabl::box $side ndiff 0.135 $ndiff_bottom [expr {$out_rail + 0.125}] $ndiff_top
+    sabl::box $side pdiff 0.135 $pdiff_bottom [expr {$out_rail + 0.125}] $pdiff_top
+    sabl::gate $side $out_gate $gate_low $gate_high \
+        nfet $ndiff_bottom $ndiff_top pfet $pdiff_bottom $pdiff_top
+    sabl::cut $side ndiffc $out_y {*}$ncut
+    sabl::cut $side ndiffc $out_rail {*}$ncut
+    sabl::cut $side pdiffc $out_y {*}$pcut
+    sabl::cut $side pdiffc $out_rail {*}$pcut
+    sabl::box $side locali [expr {$out_rail - 0.165}] 0 [expr {$out_rail + 0.165}] [lindex $ncut 1]
+    sabl::box $side locali [expr {$out_rail - 0.165}] [lindex $pcut 0] \
+        [expr {$out_rail + 0.165}] $atr::row_height
+
+    # output pin, 0.25 wide on the edge track
+    sabl::landing $side 0.24 0.58 2.94
+    sabl::pin $side $output 0.115 0.58 0.365 2.94
+
+    # sense input of the inverter
+    sabl::pad $side 0.62 $row(L) [expr {$out_gate - 0.075}] 0.755
+    sabl::box $side locali 0.535 1.36 0.705 1.75
+    sabl::via $side 0.62 $track(sense)
+
+    # precharge and cross-coupled p devices
+    sabl::box $side pdiff [expr {$supply - 0.125}] $pdiff_small [expr {$inner + 0.125}] $pdiff_top
+    sabl::cut $side pdiffc $supply {*}$pcut_small
+    sabl::cut $side pdiffc $sense {*}$pcut_small
+    sabl::cut $side pdiffc $inner {*}$pcut_small
+    sabl::strap $side $supply [expr {[lindex $pcut_small 0] - 0.08}] $atr::row_height
+    sabl::strap $side $inner [expr {[lindex $pcut_small 0] - 0.08}] $atr::row_height
+    sabl::gate $side $charge 1.91 $gate_high pfet $pdiff_small $pdiff_top
+    sabl::pad $side $clock_pin $row(U) [expr {$clock_pin - 0.135}] [expr {$charge + 0.075}]
+    sabl::landing $side $clock_pin 1.91 2.24
+    sabl::via $side $clock_pin $track(clock)
+
+    # cross-coupled n device, its top contact and the bridge diffusion to the axis
+    sabl::box $side ndiff [expr {$sense - 0.125}] $ndiff_bottom [expr {$inner + 0.125}] $ndiff_top
+    sabl::box $side ndiff [expr {$inner + 0.125}] $bridge_bottom $axis $ndiff_top
+    sabl::cut $side ndiffc $sense {*}$ncut
+    sabl::cut $side ndiffc $inner {*}$ncut
+    sabl::strap $side $inner [lindex $lane 0] 1.27
+
+    # cross gate, shared by the n and p device
+    sabl::gate $side $cross $gate_low $gate_high \
+        nfet $ndiff_bottom $ndiff_top pfet $pdiff_small $pdiff_top
+    sabl::pad $side $cross_cut $row($pad_row) [expr {$cross - 0.075}] [expr {$cross_cut + 0.135}]
+    sabl::box $side locali [expr {$cross_cut - 0.165}] [lindex $row($pad_row) 0] \
+        [expr {$cross_cut + 0.085}] [lindex $row($pad_row) 1]
+
+    # sense node: strap, wire to the far cross gate, met1 to the inverter
+    sabl::strap $side $sense [lindex $ncut 0] [expr {[lindex $pcut_small 1] + 0.08}]
+    sabl::box $side locali [expr {$sense - 0.165}] [lindex $ncut 0] [expr {$sense + 0.165}] [lindex $ncut 1]
+    lassign $row($wire_row) y1 y2
+    sabl::box $side locali [expr {$sense - 0.085}] $y1 [expr {2 * $axis - $cross_cut + 0.085}] $y2
+    sabl::via $side $sense $track(sense)
+    sabl::run $side 0.62 $sense $track(sense)
+}
+
+# ---------------------------------------------------------------------------
+# bridge between the network tops, gate on VPWR
+# ---------------------------------------------------------------------------
+proc sabl::bridge {} {
+    variable axis
+    variable bridge_bottom
+    variable ndiff_top
+    sabl::gate left $axis [expr {$bridge_bottom - 0.13}] 2.85 nfet $bridge_bottom $ndiff_top
+    sabl::pad left $axis {2.60 2.77}
+    sabl::strap left $axis 2.52 $atr::row_height
+}
+
+# ---------------------------------------------------------------------------
+# foot: one finger a side, the F line and the clock line
+# ---------------------------------------------------------------------------
+proc sabl::foot {} {
+    variable width
+    variable axis
+    variable out_rail
+    variable foot_gate
+    variable foot_f
+    variable ndiff_bottom
+    variable ndiff_top
+    variable gate_low
+    variable ncut
+    variable row
+    variable track
+
+    foreach side {left right} {
+        sabl::box $side ndiff $out_rail $ndiff_bottom [expr {$foot_f + 0.125}] $ndiff_top
+        sabl::gate $side $foot_gate $gate_low 2.24 nfet $ndiff_bottom $ndiff_top
+        sabl::cut $side ndiffc $foot_f {*}$ncut
+        sabl::strap $side $foot_f 0.47 1.27
+        sabl::via $side $foot_f $track(foot)
+        sabl::pad $side $foot_gate $row(foot)
+        sabl::landing $side 1.20 1.91 2.90
+        sabl::via $side 1.20 $track(clock)
+    }
+    sabl::pin left CLK 1.075 1.91 1.325 2.90
+    sabl::run left $foot_f [expr {$width - $foot_f}] $track(foot)
+    sabl::run left 1.20 [expr {$width - 1.20}] $track(clock)
+}
