@@ -1,0 +1,206 @@
+# ---------------------------------------------------------------------------
+# atr_sabl_and2_1.tcl -- layout of the SABL AND/NAND gate
+# ---------------------------------------------------------------------------
+set here [file dirname [info script]]
+source [file join $here .. .. tech template.tcl]
+source [file join $here .. .. tech sabl.tcl]
+
+# variants
+set spare_fingers 2
+set keep_mk       1
+
+# The left lane runs 0.22 past the first T contact, under MB, so that T
+# carries the wiring load that K and MA_N put on T_N; retune it from the
+# extracted T and T_N whenever the network changes.
+set lane_reach    0.22
+
+# ---------------------------------------------------------------------------
+# network strips
+# ---------------------------------------------------------------------------
+# Each strip starts at the foot's F contact and runs towards the axis. A gate
+# is {g NET}, a contact {c ROLE}; a spare finger alternates the top with its
+# floating node. An odd spare count on the right ends on P_N, so MA_N gets a
+# top contact of its own past a diffusion break.
+proc spares {top floating gate count} {
+    set items {}
+    for {set finger 1} {$finger <= $count} {incr finger} {
+        lappend items [list g $gate]
+        lappend items [list c [expr {$finger % 2 ? $floating : $top}]]
+    }
+    return $items
+}
+
+set left [list {g B} {c M} {g A} {c T} {*}[spares T P A_N $spare_fingers]]
+set right {}
+if {$keep_mk} {
+    lappend right {g VPWR} {c K}
+}
+lappend right {g B_N} {c T_N} {*}[spares T_N P_N A $spare_fingers]
+if {$spare_fingers % 2} {
+    lappend right {b} {c T_N}
+}
+lappend right {g A_N} {c M}
+
+# contact and gate positions, 0.48 apart on the pad tracks
+proc place {items} {
+    set x $sabl::foot_f
+    set placed {}
+    foreach item $items {
+        switch [lindex $item 0] {
+            g {set x [expr {$x + 0.24}]}
+            c {set x [expr {$x + 0.24}]}
+            b {set x [expr {$x + 0.72}]; continue}
+        }
+        lappend placed [list {*}$item $x]
+    }
+    return $placed
+}
+
+proc strip_end {placed} {
+    return [expr {[lindex $placed end end] + 0.125}]
+}
+
+# smallest odd site count that keeps the centre clear of both strips
+set reach [expr {max([strip_end [place $left]], [strip_end [place $right]]) + 0.27 + 1.185}]
+set sites [expr {int(ceil($reach / 0.24 - 1e-9))}]
+if {$sites % 2 == 0} {incr sites}
+
+set width [atr::begin atr_sabl_and2_1 $sites]
+sabl::setup $width
+
+# ---------------------------------------------------------------------------
+# one strip: diffusion, gates with their risers, contacts with their ties
+# ---------------------------------------------------------------------------
+# riser top and met1 track of each gate net; B and B_N are pins, VPWR runs
+# up to the rail
+array set riser {
+    B     {2.90 ""}
+    B_N   {2.90 ""}
+    A     {2.53 upper}
+    A_N   {2.90 top}
+    VPWR  {3.33 ""}
+}
+
+proc strip {side items {reach 0}} {
+    global riser
+    set placed [place $items]
+    set top [expr {$sabl::axis - 0.58}]
+    set tops {}
+    set ties {}
+    set risers {}
+
+    # diffusion, split at a break
+    set from $sabl::foot_f
+    set previous ""
+    foreach item [concat $placed {{end end 0}}] {
+        lassign $item kind name x
+        if {$kind eq "c" || $kind eq "end"} {
+            if {$previous ne "" && $kind eq "c" && $x - $previous > 0.50} {
+                sabl::box $side ndiff [expr {$from - 0.125}] $sabl::ndiff_bottom \
+                    [expr {$previous + 0.125}] $sabl::ndiff_top
+                set from $x
+            }
+            if {$kind eq "end"} {
+                sabl::box $side ndiff [expr {$from - 0.125}] $sabl::ndiff_bottom \
+                    [expr {$previous + 0.125}] $sabl::ndiff_top
+            }
+            set previous $x
+        }
+    }
+
+    foreach item $placed {
+        lassign $item kind name x
+        if {$kind eq "g"} {
+            sabl::gate $side $x $sabl::gate_low 2.24 nfet $sabl::ndiff_bottom $sabl::ndiff_top
+            sabl::pad $side $x $sabl::row(U)
+            set track [expr {$x + 0.01}]
+            lassign $riser($name) high line
+            sabl::landing $side $track 1.91 [expr {min($high, 2.90)}]
+            if {$high > 2.90} {
+                sabl::box $side locali [expr {$track - 0.085}] 2.90 [expr {$track + 0.085}] $high
+            }
+            if {$line ne ""} {
+                sabl::via $side $track $sabl::track($line)
+            }
+            lappend risers [list $name $track]
+        } else {
+            sabl::cut $side ndiffc $x {*}$sabl::ncut
+            switch $name {
+                T - T_N {
+                    sabl::strap $side $x [lindex $sabl::lane 0] 1.27
+                    lappend tops $x
+                }
+                M {
+                    sabl::box $side locali [expr {$x - 0.165}] 0.66 [expr {$x + 0.165}] 1.38
+                    sabl::via $side $x $sabl::track(low)
+                    lappend ties $x
+                }
+                default {
+                    sabl::box $side locali [expr {$x - 0.165}] 0.66 [expr {$x + 0.165}] 1.38
+                }
+            }
+        }
+    }
+
+    # network top, tied under the diffusion to the cross device
+    set first [expr {[lindex [lsort -real $tops] 0] - $reach}]
+    sabl::box $side locali [expr {$first - 0.085}] [lindex $sabl::lane 0] \
+        [expr {$top + 0.085}] [lindex $sabl::lane 1]
+    return [list $risers $ties]
+}
+
+# ---------------------------------------------------------------------------
+# cell
+# ---------------------------------------------------------------------------
+sabl::rail left  Y   A B
+sabl::rail right Y_N B A
+sabl::bridge
+sabl::foot
+
+lassign [strip left $left $lane_reach] left_risers left_ties
+lassign [strip right $right] right_risers right_ties
+
+# input lines over both strips
+foreach {name line} {A upper A_N top} {
+    set xs {}
+    foreach entry $left_risers {
+        if {[lindex $entry 0] eq $name} {lappend xs [lindex $entry 1]}
+    }
+    foreach entry $right_risers {
+        if {[lindex $entry 0] eq $name} {lappend xs [expr {$width - [lindex $entry 1]}]}
+    }
+    set xs [lsort -real $xs]
+    if {[llength $xs] == 1} {
+        # a lone via pad is under the met1 minimum area
+        sabl::run left [expr {$xs - 0.25}] [expr {$xs + 0.25}] $sabl::track($line)
+    } else {
+        sabl::run left [lindex $xs 0] [lindex $xs end] $sabl::track($line)
+    }
+    set x [lindex $xs 0]
+    set pin($name) [list $x [lindex $riser($name) 0]]
+}
+
+# pins on the leftmost riser of each input
+foreach name {A A_N} {
+    lassign $pin($name) x high
+    sabl::pin left $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] $high
+}
+foreach {side name} {left B right B_N} {
+    set risers [set ${side}_risers]
+    foreach entry $risers {
+        if {[lindex $entry 0] eq $name} {
+            set x [lindex $entry 1]
+            sabl::pin $side $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] 2.90
+        }
+    }
+}
+
+# M joins MA and MB on the left to MA_N on the right; the line runs on over
+# the right network top as it does over the left one
+sabl::run left [lindex $left_ties 0] [expr {$width - 2.245}] $sabl::track(low)
+
+sabl::label {A input A_N input B input B_N input CLK input Y output Y_N output}
+atr::rails
+atr::wells
+atr::implants
+atr::finish
