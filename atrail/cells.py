@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-KINDS = ("static", "tie", "tap", "fill")
+KINDS = ("static", "tie", "tap", "fill", "sabl")
 FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S)")
 RAILS = ("VPWR", "VGND")
 WELLS = ("VPB", "VNB")
@@ -30,6 +30,8 @@ class Cell:
     width: float
     height: float
     ties: dict[str, str] = field(default_factory=dict)
+    clock: str | None = None
+    pairs: tuple[tuple[str, str], ...] = ()
 
     @property
     def area(self) -> float:
@@ -73,6 +75,22 @@ def read_ties(name: str, path: Path, data: dict) -> dict[str, str]:
     return dict(table)
 
 
+def read_rails(name: str, path: Path, data: dict,
+               pins: set[str]) -> tuple[str | None, tuple[tuple[str, str], ...]]:
+    """The clock pin and the dual-rail pairs of a clocked cell."""
+    clock = data.get("clock")
+    if data.get("kind") == "sabl" and clock is None:
+        raise CellError(f"cell {name}: {path}: a sabl cell needs clock = \"PIN\"")
+    if clock is not None and (not isinstance(clock, str) or clock in pins):
+        raise CellError(f"cell {name}: {path}: clock {clock!r} is not a pin name of its own")
+
+    pairs = data.get("pairs", [])
+    for pair in pairs if isinstance(pairs, list) else [pairs]:
+        if not (isinstance(pair, list) and len(pair) == 2 and set(pair) <= pins):
+            raise CellError(f"cell {name}: {path}: pair {pair!r} is not two signal pins")
+    return clock, tuple(tuple(pair) for pair in pairs)
+
+
 def ties(name: str, root: Path = ROOT) -> tuple[Path, dict[str, str]]:
     """The cell's declared ties and the description that holds them."""
     path, data = description(name, root)
@@ -96,12 +114,13 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
             raise CellError(f"cell {name}: {path}: function {function!r} "
                             f"names {', '.join(sorted(unknown))}, which is no input")
     declared = read_ties(name, path, data)
+    clock, pairs = read_rails(name, path, data, {*inputs, *outputs})
 
     lef = lef or root / "lef" / f"{name}.lef"
     if not lef.exists():
         raise CellError(f"cell {name}: no LEF {lef}")
     width, height = lef_size(lef)
-    return Cell(name, kind, inputs, outputs, width, height, declared)
+    return Cell(name, kind, inputs, outputs, width, height, declared, clock, pairs)
 
 
 # Liberty functions

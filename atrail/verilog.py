@@ -4,7 +4,6 @@
 from __future__ import annotations
 
 import argparse
-import itertools
 import re
 import sys
 from dataclasses import dataclass
@@ -49,6 +48,7 @@ class Model:
     supplies: tuple[str, ...]
     liberty: libread.Group
     library: libread.Library
+    clock: str | None = None
 
     def fail(self, message: str):
         raise VerilogError(f"cell {self.name}: {self.library.path}: {message}")
@@ -65,14 +65,19 @@ def load(name: str, library: libread.Library, root: Path = ROOT) -> Model:
         raise VerilogError(f"cell {name}: {library.path}: {message}")
 
     # signal pins
+    clock = (description.clock,) if description.kind == "sabl" else ()
+    inputs = (*description.inputs, *clock)
     pins = {pin.name: pin for pin in liberty.children("pin")}
-    expected = (*description.inputs, *description.outputs)
+    expected = (*inputs, *description.outputs)
     if set(pins) != set(expected):
         fail(f"pins {', '.join(sorted(pins)) or 'none'} differ from the description's "
              f"{', '.join(expected) or 'none'}")
-    for pin in description.inputs:
+    for pin in inputs:
         if pins[pin].get("direction") != "input":
             fail(f"pin {pin} is not an input")
+    for pin in clock:
+        if pins[pin].get("clock") != "true":
+            fail(f"pin {pin} is not marked clock : true")
 
     # output functions
     outputs = {}
@@ -82,20 +87,22 @@ def load(name: str, library: libread.Library, root: Path = ROOT) -> Model:
         text = pins[pin].get("function")
         if text is None:
             fail(f"output {pin} has no function")
+        label = f"function {pin} = {text!r}"
+        if clock:
+            text = next_state(fail, liberty, pin, text, description.clock)
+            label = f"next_state {text!r} of output {pin}"
         try:
             tree = parse_function(text)
         except FunctionError as error:
             fail(f"output {pin}: {error}")
         unknown = pins_of(tree) - set(description.inputs)
         if unknown:
-            fail(f"function {pin} = {text!r} names {', '.join(sorted(unknown))}, "
+            fail(f"{label} names {', '.join(sorted(unknown))}, "
                  "which is no input pin of the cell")
         reference = parse_function(described)
-        for values in itertools.product((0, 1), repeat=len(description.inputs)):
-            state = dict(zip(description.inputs, values))
+        for state in description.states():
             if cells.value(tree, state) != cells.value(reference, state):
-                fail(f"function {pin} = {text!r} differs from the description's {described!r} "
-                     f"at {state}")
+                fail(f"{label} differs from the description's {described!r} at {state}")
         outputs[pin] = tree
 
     # power pins
@@ -105,7 +112,38 @@ def load(name: str, library: libread.Library, root: Path = ROOT) -> Model:
         fail(f"power pins {', '.join(strange)} are not among {', '.join(cells.SUPPLIES)}")
     supplies = tuple(pin for pin in cells.SUPPLIES if pin in supplies)
 
-    return Model(name, description.kind, description.inputs, outputs, supplies, liberty, library)
+    return Model(name, description.kind, inputs, outputs, supplies, liberty, library,
+                 description.clock)
+
+
+def next_state(fail, liberty: libread.Group, pin: str, function: str, clock: str) -> str:
+    """The next state of the ff that a clocked output reads, once its clock and
+    clear are checked."""
+    states = {group.name: group for group in liberty.children("ff")}
+    flop = states.get(function.strip())
+    if flop is None:
+        fail(f"output {pin} has function {function!r}, which names no ff state "
+             f"({', '.join(states) or 'no ff in the cell'})")
+
+    where = f"ff ({', '.join(flop.names)}) of output {pin}"
+    for attribute in ("clocked_on", "next_state", "clear"):
+        if flop.get(attribute) is None:
+            fail(f"{where} has no {attribute}")
+    if "preset" in flop.attributes:
+        fail(f"{where} has a preset, which a SABL gate does not have")
+
+    for attribute, expected in (("clocked_on", {0: 0, 1: 1}), ("clear", {0: 1, 1: 0})):
+        text = flop.get(attribute)
+        try:
+            tree = parse_function(text)
+        except FunctionError as error:
+            fail(f"{where}: {error}")
+        if (pins_of(tree) != {clock}
+                or any(cells.value(tree, {clock: level}) != value
+                       for level, value in expected.items())):
+            wanted = clock if attribute == "clocked_on" else f"!{clock}"
+            fail(f"{where} has {attribute} {text!r}, not {wanted!r}")
+    return flop.get("next_state")
 
 
 # Delays
@@ -149,6 +187,76 @@ def point(library: libread.Library, table: libread.Table) -> str:
     return f"{slew:g} ns, {load:g} pF"
 
 
+# Clocked arcs
+
+def clock_arcs(model: Model, pin: str, timing_type: str) -> list[libread.Group]:
+    arcs = [timing for timing in model.liberty.child("pin", pin).children("timing")
+            if model.clock in timing.get("related_pin", "").split()
+            and timing.get("timing_type") == timing_type]
+    if not arcs:
+        model.fail(f"no {timing_type} arc {model.clock} -> {pin}")
+    return arcs
+
+
+def audit_arcs(model: Model) -> None:
+    """Fail on any arc that the SABL model has no place for."""
+    for pin in model.liberty.children("pin"):
+        if pin.name == model.clock:
+            taken = ()
+        elif pin.name in model.outputs:
+            taken = ("rising_edge", "clear")
+        else:
+            taken = ("setup_rising", "hold_rising")
+        for timing in pin.children("timing"):
+            related = timing.get("related_pin", "")
+            kind = timing.get("timing_type", "combinational")
+            if related.split() != [model.clock] or kind not in taken:
+                model.fail(f"the SABL model takes no {kind} arc {related or 'from nowhere'} "
+                           f"-> {pin.name}")
+
+
+def clocked_delay(model: Model, pin: str, timing_type: str,
+                  kind: str) -> tuple[float, libread.Table]:
+    """Greatest delay in ns over the clock's arcs of one type, and its table."""
+    tables = [arc.lookup(kind) for arc in clock_arcs(model, pin, timing_type)]
+    if None in tables:
+        model.fail(f"{timing_type} arc {model.clock} -> {pin} has no {kind}")
+    table = max(tables, key=entry)
+    delay = entry(table) * model.library.time_unit / 1e-9
+    if delay < 0:
+        model.fail(f"{kind} of {timing_type} arc {model.clock} -> {pin} is negative "
+                   f"({delay:.4f} ns) at the middle entry")
+    return delay, table
+
+
+def constraint(model: Model, pin: str, timing_type: str, kind: str) -> float:
+    """Greatest entry in ns of a scalar or 2 by 2 constraint against the clock."""
+    limits = []
+    for arc in clock_arcs(model, pin, timing_type):
+        table = arc.lookup(kind)
+        if table is None:
+            model.fail(f"{timing_type} arc {model.clock} -> {pin} has no {kind}")
+        if table.shape not in ((), (2, 2)):
+            shape = " by ".join(map(str, table.shape))
+            model.fail(f"{kind} of {timing_type} arc {model.clock} -> {pin} is {shape}, "
+                       "neither a scalar nor 2 by 2")
+        limits.append(max(table.flat))
+    return max(limits) * model.library.time_unit / 1e-9
+
+
+def pulse_width(model: Model, attribute: str) -> float:
+    text = model.liberty.child("pin", model.clock).get(attribute)
+    if text is None:
+        model.fail(f"clock {model.clock} has no {attribute}")
+    try:
+        width = float(text) * model.library.time_unit / 1e-9
+    except ValueError:
+        model.fail(f"{attribute} {text!r} of clock {model.clock} is not a number")
+    if width <= 0:
+        model.fail(f"{attribute} of clock {model.clock} is {width:g} ns")
+    return width
+
+
 # Module bodies, one writer per cell kind
 
 def static_body(model: Model) -> list[str]:
@@ -177,6 +285,77 @@ def static_body(model: Model) -> list[str]:
     return lines
 
 
+def sabl_body(model: Model) -> list[str]:
+    clock = model.clock
+    data = [pin for pin in model.inputs if pin != clock]
+    if not data or not model.outputs:
+        model.fail("a sabl cell needs data inputs and outputs")
+    audit_arcs(model)
+
+    name_width = max(len(pin) for pin in model.outputs)
+    lines = [f"    assign {pin:<{name_width}} = {clock} & ({expression(tree)});"
+             for pin, tree in model.outputs.items()]
+
+    # clock to output
+    paths = []
+    for pin in model.outputs:
+        rise, rise_table = clocked_delay(model, pin, "rising_edge", "cell_rise")
+        fall, fall_table = clocked_delay(model, pin, "clear", "cell_fall")
+        where = point(model.library, rise_table)
+        if point(model.library, fall_table) != where:
+            where = f"rise at {where}, fall at {point(model.library, fall_table)}"
+        paths.append((f"({clock} => {pin})", f"({rise:.3f}, {fall:.3f});", where))
+
+    # setup and hold
+    checks = []
+    for pin in data:
+        for timing_type, task in (("setup_rising", "$setup"), ("hold_rising", "$hold")):
+            for kind, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
+                limit = constraint(model, pin, timing_type, kind)
+                events = [f"{edge} {pin}", f"posedge {clock}"]
+                if task == "$hold":
+                    events.reverse()
+                note = f"{limit:.4f} ns in the Liberty" if limit < 0 else ""
+                checks.append((f"{task}({', '.join(events)},", f"{max(limit, 0):.3f});", note))
+
+    # clock pulse widths
+    widths = [(f"$width({edge} {clock},", f"{pulse_width(model, attribute):.3f});", "")
+              for edge, attribute in (("posedge", "min_pulse_width_high"),
+                                      ("negedge", "min_pulse_width_low"))]
+
+    clamped = any(note for _, _, note in checks)
+    lines += [
+        "",
+        "    specify",
+        "        // (rise, fall) in ns: the greatest cell_rise over the rising_edge",
+        "        // arcs and cell_fall over the clear arcs of each output, at the",
+        "        // middle entry of each table, index_1[(n - 1) / 2] (clock transition)",
+        "        // and index_2[(n - 1) / 2] (output load), rounded down when n is even",
+        *columns(paths, " = "),
+        "        // no paths from the data rails: the Liberty has no data-to-output arc",
+        "",
+        "        // limits in ns: the greatest entry of setup_rising and hold_rising,",
+        "        // rise_constraint for a rising rail and fall_constraint for a falling one",
+        *(["        // $setup and $hold take no negative limit, so those are written as 0"]
+          if clamped else []),
+        *columns(checks, " "),
+        "",
+        "        // min_pulse_width_high and min_pulse_width_low in ns",
+        *columns(widths, " "),
+        "    endspecify",
+    ]
+    return lines
+
+
+def columns(rows: list[tuple[str, str, str]], joint: str) -> list[str]:
+    """Specify lines with their parts and trailing comments aligned."""
+    first = max(len(row[0]) for row in rows)
+    second = max(len(row[1]) for row in rows)
+    return [f"        {left:<{first}}{joint}{right:<{second}}  // {note}" if note
+            else f"        {left:<{first}}{joint}{right}"
+            for left, right, note in rows]
+
+
 def tie_body(model: Model) -> list[str]:
     lines = []
     for pin, tree in model.outputs.items():
@@ -192,7 +371,8 @@ def empty_body(model: Model) -> list[str]:
     return []
 
 
-WRITERS = {"static": static_body, "tie": tie_body, "tap": empty_body, "fill": empty_body}
+WRITERS = {"static": static_body, "tie": tie_body, "tap": empty_body, "fill": empty_body,
+           "sabl": sabl_body}
 
 
 # Files
