@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_sabl_verilog.py -- SABL gate models written from the Liberty
+# test_sabl_verilog.py -- SABL gate models and their two-gate cascade
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
@@ -16,9 +16,11 @@ from atrail.verilog import VerilogError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 SABL = CASES / "verilog" / "atr_sabl_cells.lib"
+BENCH = CASES / "cascade" / "atr_sabl_cascade_tb.v"
 AND2 = "atr_sabl_and2_1"
 XOR2 = "atr_sabl_xor2_1"
 NAMES = [XOR2, AND2]
+HALF_PERIOD = 2.0
 
 
 def tool(name: str) -> str:
@@ -307,3 +309,76 @@ def test_description_garbled(tmp_path, text, message):
     with pytest.raises(cells.CellError, match=message):
         cells.load(AND2, root)
 
+
+# Two-gate cascade
+
+def faults(lines: list[list[str]]) -> list[str]:
+    """Cycles in which a pair is wrong by the end of its evaluation, or not
+    (0, 0) by the end of its precharge."""
+    found = ["the run timed out"] if ["timeout"] in lines else []
+    evaluations = {int(line[1]): line[2:] for line in lines if line[0] == "evaluate"}
+    precharges = {int(line[1]): line[2:] for line in lines if line[0] == "precharge"}
+    for vector in range(8):
+        a, b, c = vector >> 2 & 1, vector >> 1 & 1, vector & 1
+        x = a ^ b
+        y = x & c
+        expected = [str(bit) for bit in (a, b, c, x, 1 - x, y, 1 - y)]
+        if evaluations.get(vector) != expected:
+            found.append(f"vector {vector}: A B C X X_N Y Y_N {evaluations.get(vector)}, "
+                         f"expected {expected}")
+    for vector in range(-1, 8):
+        if precharges.get(vector) != ["0"] * 4:
+            found.append(f"precharge after {vector}: X X_N Y Y_N {precharges.get(vector)}")
+    return found
+
+
+def rise_delays(models: dict[str, Path]) -> dict[str, float]:
+    """The clock-to-rail rise delay of each cascade net, from the models."""
+    nets = {XOR2: {"Y": "X", "Y_N": "X_N"}, AND2: {"Y": "Y", "Y_N": "Y_N"}}
+    delays = {}
+    for name, path in models.items():
+        for pin, rise in re.findall(r"\(CLK => (\w+)\)\s*= \(([0-9.]+),", path.read_text()):
+            delays[nets[name][pin]] = float(rise)
+    return delays
+
+
+def test_cascade_evaluates_in_phase(models, tmp_path):
+    lines = simulate(tmp_path, models[XOR2], models[AND2], BENCH)
+    assert faults(lines) == []
+
+    # every rail that rises does so inside its own evaluation half
+    arrivals = [(int(line[1]), line[2], float(line[3])) for line in lines if line[0] == "arrive"]
+    assert {vector for vector, _, _ in arrivals} == set(range(8))
+    delays = rise_delays(models)
+    for vector, net, time in arrivals:
+        assert delays[net] - 1e-6 <= time < HALF_PERIOD, (vector, net, time)
+
+
+def flop_form(text: str) -> str:
+    """The model as its ff groups alone give it: each rail loaded when CLK
+    rises and cleared when it falls."""
+    pattern = re.compile(r"^    assign (\w+)\s*= CLK & \((.*)\);$", re.M)
+    variant, count = pattern.subn(
+        lambda match: (f"    reg {match[1]}_state = 1'b0;\n"
+                       f"    always @(posedge CLK or negedge CLK)\n"
+                       f"        {match[1]}_state <= CLK ? ({match[2]}) : 1'b0;\n"
+                       f"    assign {match[1]} = {match[1]}_state;"),
+        text)
+    assert count == 2
+    return variant
+
+
+def test_flop_form_fails_cascade(models, tmp_path):
+    sources = []
+    for name, path in models.items():
+        sources.append(tmp_path / path.name)
+        sources[-1].write_text(flop_form(path.read_text()))
+    lines = simulate(tmp_path, *sources, BENCH)
+
+    # The ports rise 50 ps after CLK, so the XOR loads the spacer and both
+    # gates keep (0, 0) through every evaluation.
+    found = faults(lines)
+    assert [fault.split(":")[0] for fault in found] == [f"vector {k}" for k in range(8)]
+    evaluations = [line[2:] for line in lines if line[0] == "evaluate"]
+    assert len(evaluations) == 8
+    assert all(values[3:] == ["0", "0", "0", "0"] for values in evaluations)
