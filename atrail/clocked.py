@@ -17,13 +17,20 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells, corners, liberty, spice
-from .characterise import (LOADS, RAMP_PER_SLEW, SETTLE, SETTLE_RESISTANCE, SETTLED, SLEWS,
-                           CharacteriseError, leakage, leakage_deck, node, port_nodes, preamble)
+from .characterise import (LOADS, RAMP_PER_SLEW, SETTLED, SIMULATOR, SLEWS, CharacteriseError,
+                           leakage, leakage_deck, node, port_nodes)
+from .characterise import preamble as static_preamble
 
 # timing of the decks, in s
 PRECHARGE = 0.5e-9
 DATA_AFTER = 0.2e-9
-EVALUATION = 2e-9
+EVALUATION = 1e-9
+
+# Each phase of a grid deck lasts its edge, 0.5 ns and 40 kOhm times the
+# load: five times the output inverter's pull-up at ss, and the check on the
+# final level catches an edge that has not settled.
+PHASE = 0.5e-9
+PHASE_RESISTANCE = 40e3
 
 # Constraints and pulse widths are scalars, taken with 50 ps edges on CLK and
 # data and the middle load of the tables.
@@ -34,8 +41,17 @@ PUSH_OUT = 0.01
 GLITCH = 0.1
 RISEN = 0.9
 SETUP_RANGE = (-0.5e-9, 0.5e-9)
-HOLD_RANGE = (-0.5e-9, 1.2e-9)
+HOLD_RANGE = (-0.5e-9, 0.8e-9)
 WIDTH_LONGEST = 2e-9
+
+# The clocked decks run at reltol 1e-5, which halves their time.  On the
+# extracted AND2 at tt it moved no delay by 0.03%, no slew by 0.3% and no
+# energy by 0.5% against the static decks' 1e-6.
+CLOCKED_SIMULATOR = SIMULATOR.replace("reltol=1e-6", "reltol=1e-5")
+
+# data-to-output grid: every other slew and load of the tables
+DATA_SLEWS = SLEWS[1::2]
+DATA_LOADS = LOADS[1::2]
 
 RECORD = ("rdelay", "rslew", "rlevel", "renergy", "fdelay", "fslew", "flevel", "fenergy", "other")
 DATA_RECORD = ("delay", "slew", "level", "other")
@@ -55,6 +71,13 @@ class Search:
     def text(self) -> str:
         edge = "rise" if self.rises else "fall"
         return f"{self.kind} {self.pin} {edge} from {state_text(dict(self.before))}"
+
+
+def preamble(title: str, corner: corners.Corner, path: Path) -> list[str]:
+    lines = static_preamble(title, corner, path)
+    if SIMULATOR not in lines:
+        raise CharacteriseError(f"{title}: no simulator options in the preamble")
+    return [CLOCKED_SIMULATOR if line == SIMULATOR else line for line in lines]
 
 
 def state_text(state: dict) -> str:
@@ -162,15 +185,14 @@ def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corne
                slews=None, loads=None) -> str:
     """Rising_edge and clear arcs of one output in one vector, over a grid.
 
-    A warm-up cycle comes first; the second cycle is measured.  The data
-    stand at the vector throughout, as the ff form assumes.
+    The data stand at the vector throughout, as the ff form assumes; the
+    operating point with CLK low is the precharged state.
     """
     slews, loads = slews or SLEWS, loads or LOADS
     vdd = corner.vdd
     out, rest = f"v({node(output)})", f"v({node(other(cell, output))})"
     clock = (f"pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{first+ramp+window}} {vdd:g} "
-             f"{{first+2*ramp+window}} 0 {{first+2*ramp+2*window}} 0 {{first+3*ramp+2*window}} {vdd:g} "
-             f"{{first+3*ramp+3*window}} {vdd:g} {{first+4*ramp+3*window}} 0)")
+             f"{{first+2*ramp+window}} 0)")
     lines = preamble(f"* {cell.name} CLK to {output} when {state_text(state)}, {corner.label}", corner, path)
     lines.append(f".param ramp=1e-10 load=1e-15 window=1e-9 first={PRECHARGE:g}")
     lines += sources(cell, corner, clock, {pin: f"{vdd * value:g}" for pin, value in state.items()})
@@ -179,7 +201,7 @@ def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corne
     lines += [".control", *levels(corner),
               composed("ramps", [slew * RAMP_PER_SLEW for slew in slews]),
               composed("loads", list(loads)),
-              composed("windows", [SETTLE + SETTLE_RESISTANCE * load for load in loads]),
+              composed("windows", [PHASE + PHASE_RESISTANCE * load for load in loads]),
               "let i = 0",
               f"while i < {len(slews)}",
               "  let j = 0",
@@ -187,9 +209,9 @@ def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corne
               "    let ramp = ramps[i]",
               "    let loading = loads[j]",
               "    let window = windows[j] + ramp",
-              f"    let rise2 = {PRECHARGE:g} + 2 * ramp + 2 * window",
-              "    let fall2 = rise2 + ramp + window",
-              "    let finish = fall2 + ramp + window",
+              f"    let rise = {PRECHARGE:g}",
+              "    let fall = rise + ramp + window",
+              "    let finish = fall + ramp + window",
               "    let tstep = ramp / 50",
               "    let tmax = ramp / 10",
               "    alterparam ramp = $&ramp",
@@ -198,25 +220,25 @@ def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corne
               "    reset",
               "    let end = finish + tstep",
               "    tran $&tstep $&end 0 $&tmax",
-              f"    meas tran rdelay trig v({node(cell.clock)}) val=$&half td=$&rise2 rise=1"
-              f" targ {out} val=$&half td=$&rise2 rise=1",
-              f"    meas tran rbegin when {out}=$&lower td=$&rise2 rise=1",
-              f"    meas tran rfinish when {out}=$&upper td=$&rise2 rise=1",
-              f"    meas tran rlevel find {out} at=$&fall2",
-              "    meas tran rsupply integ i(vsupply) from=$&rise2 to=$&fall2",
-              "    meas tran rstanding find i(vsupply) at=$&fall2",
-              f"    meas tran fdelay trig v({node(cell.clock)}) val=$&half td=$&fall2 fall=1"
-              f" targ {out} val=$&half td=$&fall2 fall=1",
-              f"    meas tran fbegin when {out}=$&upper td=$&fall2 fall=1",
-              f"    meas tran ffinish when {out}=$&lower td=$&fall2 fall=1",
+              f"    meas tran rdelay trig v({node(cell.clock)}) val=$&half td=$&rise rise=1"
+              f" targ {out} val=$&half td=$&rise rise=1",
+              f"    meas tran rbegin when {out}=$&lower td=$&rise rise=1",
+              f"    meas tran rfinish when {out}=$&upper td=$&rise rise=1",
+              f"    meas tran rlevel find {out} at=$&fall",
+              "    meas tran rsupply integ i(vsupply) from=$&rise to=$&fall",
+              "    meas tran rstanding find i(vsupply) at=$&fall",
+              f"    meas tran fdelay trig v({node(cell.clock)}) val=$&half td=$&fall fall=1"
+              f" targ {out} val=$&half td=$&fall fall=1",
+              f"    meas tran fbegin when {out}=$&upper td=$&fall fall=1",
+              f"    meas tran ffinish when {out}=$&lower td=$&fall fall=1",
               f"    meas tran flevel find {out} at=$&finish",
-              "    meas tran fsupply integ i(vsupply) from=$&fall2 to=$&finish",
+              "    meas tran fsupply integ i(vsupply) from=$&fall to=$&finish",
               "    meas tran fstanding find i(vsupply) at=$&finish",
-              f"    meas tran other max {rest} from=$&rise2 to=$&finish",
+              f"    meas tran other max {rest} from=$&rise to=$&finish",
               "    let rslew = rfinish - rbegin",
               "    let fslew = ffinish - fbegin",
-              "    let renergy = -vdd * (rsupply - rstanding * (fall2 - rise2)) - loading * vdd * vdd",
-              "    let fenergy = -vdd * (fsupply - fstanding * (finish - fall2))",
+              "    let renergy = -vdd * (rsupply - rstanding * (fall - rise)) - loading * vdd * vdd",
+              "    let fenergy = -vdd * (fsupply - fstanding * (finish - fall))",
               '    echo "@ point $&i $&j ' + " ".join(f"$&{name}" for name in RECORD) + '"',
               "    destroy all",
               "    let j = j + 1",
@@ -232,19 +254,16 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
     """Data-to-output delay: the vector's high rails rise DATA_AFTER after CLK.
 
     The rails rise together, cross half swing DATA_AFTER after CLK does, and
-    return to the spacer in precharge.  The slew index is the data slew; CLK
+    return to the spacer in precharge.  One cycle from the precharged
+    operating point is measured.  The slew index is the data slew; CLK
     has the constraint slew.
     """
-    slews, loads = slews or SLEWS, loads or LOADS
+    slews, loads = slews or DATA_SLEWS, loads or DATA_LOADS
     vdd = corner.vdd
     clock_ramp = CONSTRAINT_SLEW * RAMP_PER_SLEW
     out, rest = f"v({node(output)})", f"v({node(other(cell, output))})"
     high = [pin for pin, value in state.items() if value]
-    edges = []
-    for cycle in range(2):
-        rise = f"first+{cycle}*(2*clock+2*window)"
-        fall = f"first+{cycle}*(2*clock+2*window)+clock+window"
-        edges.append((rise, fall))
+    edges = [("first", "first+clock+window")]
     clock = "pwl(0 0 " + " ".join(
         f"{{{rise}}} 0 {{{rise}+clock}} {vdd:g} {{{fall}}} {vdd:g} {{{fall}+clock}} 0"
         for rise, fall in edges) + ")"
@@ -264,7 +283,7 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
     lines += [".control", *levels(corner),
               composed("ramps", [slew * RAMP_PER_SLEW for slew in slews]),
               composed("loads", list(loads)),
-              composed("windows", [SETTLE + SETTLE_RESISTANCE * load + DATA_AFTER for load in loads]),
+              composed("windows", [PHASE + PHASE_RESISTANCE * load + DATA_AFTER for load in loads]),
               "let i = 0",
               f"while i < {len(slews)}",
               "  let j = 0",
@@ -272,7 +291,7 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
               "    let ramp = ramps[i]",
               "    let loading = loads[j]",
               "    let window = windows[j] + ramp",
-              f"    let rise2 = {PRECHARGE:g} + 2 * {clock_ramp:g} + 2 * window",
+              f"    let rise2 = {PRECHARGE:g}",
               f"    let fall2 = rise2 + {clock_ramp:g} + window",
               f"    let finish = fall2 + {clock_ramp:g} + window",
               "    let tstep = ramp / 50",
@@ -433,7 +452,7 @@ def capacitance_deck(cell: cells.Cell, corner: corners.Corner, path: Path) -> st
     the data at the spacer; charge over swing on each edge."""
     vdd = corner.vdd
     ramp = SLEWS[3] * RAMP_PER_SLEW
-    window = SETTLE + ramp
+    window = PHASE + ramp
     nodes = port_nodes(cell, corner.name, path)
     lines = preamble(f"* {cell.name} input capacitance, {corner.label}", corner, path)
     measures = []
@@ -591,9 +610,10 @@ def gather(cell: cells.Cell, corner: corners.Corner, results: dict, cell_jobs: l
             text = state_text(info["vector"])
             place = f"{where}, {'CLK' if 'clock' in info else 'data'} to {info['output']} when {text}"
             fields = RECORD if "clock" in info else DATA_RECORD
-            points = grid_points(figures, fields, place, SLEWS, LOADS)
+            slews, loads = (SLEWS, LOADS) if "clock" in info else (DATA_SLEWS, DATA_LOADS)
+            points = grid_points(figures, fields, place, slews, loads)
             for key, point in sorted(points.items()):
-                at = f"{place} at slew {SLEWS[key[0]]:g} s, load {LOADS[key[1]]:g} F"
+                at = f"{place} at slew {slews[key[0]]:g} s, load {loads[key[1]]:g} F"
                 check_point(point, corner.vdd, at, *(("rdelay", "fdelay") if "clock" in info else ("delay",)))
             (clock if "clock" in info else data).setdefault(info["output"], {})[text] = points
         elif "search" in info:
@@ -671,7 +691,8 @@ def assemble(cell: cells.Cell, corner: corners.Corner, figures: Figures) -> libe
     data_to_output = {}
     for output in sorted(cell.outputs):
         states = list(figures.data[output].values())
-        data_to_output[output] = (worst([table(points, "delay") for points in states]),
-                                  worst([table(points, "slew") for points in states]))
+        data_to_output[output] = (
+            worst([table(points, "delay", DATA_SLEWS, DATA_LOADS) for points in states]),
+            worst([table(points, "slew", DATA_SLEWS, DATA_LOADS) for points in states]))
     return liberty.Cell(cell.name, cell.area, tuple(pins), figures.leakage,
                         flip_flops=flip_flops(cell), data_to_output=data_to_output)
