@@ -49,7 +49,7 @@ between:
 views:
 	mkdir -p lef lib verilog
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
-	cp build/lib/atr__*.lib lib/
+	cp build/lib/atr__*.lib build/lib/atr__*.data_to_output.txt lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 summary:

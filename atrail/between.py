@@ -183,6 +183,74 @@ def default_readings(cell: str, corner: str, library: libread.Library, pin: str,
     return found
 
 
+# clocked cells: each output's CLK arcs against the worst of its vectors
+
+CLOCKED_FIELDS = {
+    "cell_rise":       ("rising_edge", "rdelay"),
+    "rise_transition": ("rising_edge", "rslew"),
+    "cell_fall":       ("clear", "fdelay"),
+    "fall_transition": ("clear", "fslew"),
+    "rise_power":      (None, "renergy"),
+    "fall_power":      (None, "fenergy"),
+}
+
+
+def clocked_readings(cell: cells.Cell, corner: str, library: libread.Library, output: str,
+                     simulated: list[dict], where: str) -> list[Reading]:
+    """The rising_edge, clear and power tables of one output against the worst vector."""
+    pin = output_pin(library, cell.name, output, where)
+    groups = {}
+    for timing_type in ("rising_edge", "clear"):
+        found = [group for group in pin.children("timing")
+                 if group.get("related_pin") == cell.clock and group.get("timing_type") == timing_type]
+        if len(found) != 1:
+            raise BetweenError(f"{where}: {len(found)} {timing_type} groups from {cell.clock}")
+        groups[timing_type] = found[0]
+    power = [group for group in pin.children("internal_power") if group.get("related_pin") == cell.clock]
+    if len(power) != 1:
+        raise BetweenError(f"{where}: {len(power)} internal_power groups from {cell.clock}")
+    groups[None] = power[0]
+
+    readings_found = []
+    for i, j in sorted(simulated[0]):
+        for kind, (group, field) in CLOCKED_FIELDS.items():
+            worst_vector = max(points[i, j][field] for points in simulated)
+            value = read_table(groups[group], kind, SLEWS[i], LOADS[j], library, where)
+            readings_found.append(Reading(cell.name, corner, f"{cell.clock}->{output} any", kind,
+                                          SLEWS[i], LOADS[j], value, worst_vector))
+    return readings_found
+
+
+def clocked_plans(cell: cells.Cell, corner: corners.Corner, library: libread.Library, netlist: Path) -> list:
+    from . import clocked
+    plans = []
+    for index, vector in enumerate(clocked.vectors(cell)):
+        output = clocked.evaluated(cell, vector)
+        deck = clocked.clock_deck(cell, output, vector, corner, netlist, SLEWS, LOADS)
+        job = spice.Job(f"{cell.name}-clock-{output}-{index}-{corner.name}", deck, cell.name, corner.name,
+                        ("point",))
+        plans.append((job, cell, corner, library, (output, vector)))
+    return plans
+
+
+def clocked_collect(plans: list, results: dict, runs: Path) -> list[Reading]:
+    from . import clocked
+    merged = {}
+    for job, cell, corner, library, (output, vector) in plans:
+        where = (f"cell {cell.name}, corner {corner.name}, deck {characterise.deck_of(runs, job.name)}, "
+                 f"Liberty {library.path}, CLK to {output} when {clocked.state_text(vector)}")
+        points = clocked.grid_points(results[job.name], clocked.RECORD, where, SLEWS, LOADS)
+        for key, point in points.items():
+            clocked.check_point(point, corner.vdd, f"{where} at slew {SLEWS[key[0]]:g} s, "
+                                f"load {LOADS[key[1]]:g} F", "rdelay", "fdelay")
+        merged.setdefault((cell, corner.name, library, output), []).append(points)
+    found = []
+    for (cell, corner, library, output), simulated in merged.items():
+        where = f"cell {cell.name}, corner {corner}, Liberty {library.path}, CLK to {output} over its vectors"
+        found += clocked_readings(cell, corner, library, output, simulated, where)
+    return found
+
+
 # runs
 
 def measure(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
@@ -193,7 +261,7 @@ def measure(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
     if runs.exists():
         shutil.rmtree(runs)
 
-    plans = []
+    plans, clocked_jobs = [], []
     for corner in chosen:
         path = build / "lib" / corner.liberty
         try:
@@ -201,9 +269,12 @@ def measure(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
         except (libread.LibertyError, OSError) as error:
             raise BetweenError(f"corner {corner.name}: cannot read the Liberty {path}: {error}") from None
         for cell in described:
+            netlist = characterise.netlist_path(build / "extracted", cell.name)
+            if cell.kind == "sabl":
+                clocked_jobs += clocked_plans(cell, corner, library, netlist)
+                continue
             if cell.kind != "static":
                 continue
-            netlist = characterise.netlist_path(build / "extracted", cell.name)
             found = characterise.sides(cell)
             for index, side in enumerate(found):
                 several = sum(other.pin == side.pin and other.output == side.output for other in found) > 1
@@ -211,11 +282,12 @@ def measure(names: list[str], chosen: list[corners.Corner], build: Path = BUILD,
                 job = spice.Job(f"{characterise.arc_name(cell, side, index)}-{corner.name}", deck,
                                 cell.name, corner.name, ("point",))
                 plans.append((job, cell, corner, library, side, several))
-    if not plans:
-        raise BetweenError(f"no static cell among {', '.join(names)}, so no table to read between points")
+    if not plans and not clocked_jobs:
+        raise BetweenError(f"no static or clocked cell among {', '.join(names)}, "
+                           "so no table to read between points")
 
-    results = spice.run_pool([plan[0] for plan in plans], runs, workers)
-    found, merged = [], {}
+    results = spice.run_pool([plan[0] for plan in plans + clocked_jobs], runs, workers)
+    found, merged = clocked_collect(clocked_jobs, results, runs), {}
     for job, cell, corner, library, side, several in plans:
         where = (f"cell {cell.name}, corner {corner.name}, deck {characterise.deck_of(runs, job.name)}, "
                  f"Liberty {library.path}, arc {side.pin} to {side.output} when {side.text}")

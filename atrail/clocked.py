@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import cells, corners, liberty, spice
 from .characterise import (LOADS, RAMP_PER_SLEW, SETTLED, SIMULATOR, SLEWS, CharacteriseError,
-                           leakage, leakage_deck, node, port_nodes)
+                           leakage, node, port_nodes)
 from .characterise import preamble as static_preamble
 
 # timing of the decks, in s
@@ -26,10 +26,13 @@ PRECHARGE = 0.5e-9
 DATA_AFTER = 0.2e-9
 EVALUATION = 1e-9
 
-# Each phase of a grid deck lasts its edge, 0.5 ns and 40 kOhm times the
+# Each phase of a grid deck lasts its edge, 1.5 ns and 40 kOhm times the
 # load: five times the output inverter's pull-up at ss, and the check on the
-# final level catches an edge that has not settled.
-PHASE = 0.5e-9
+# final level catches an edge that has not settled.  The 1.5 ns are set by
+# the energy: with the data held high the network tops recharge slowly, and
+# the precharge energy of AND2 at ss reads 22.7, 33.8, 36.7 and 38.1 fJ over
+# phases of 0.5, 1, 2 and 4 ns.
+PHASE = 1.5e-9
 PHASE_RESISTANCE = 40e3
 
 # Constraints and pulse widths are scalars, taken with 50 ps edges on CLK and
@@ -70,7 +73,10 @@ class Search:
     @property
     def text(self) -> str:
         edge = "rise" if self.rises else "fall"
-        return f"{self.kind} {self.pin} {edge} from {state_text(dict(self.before))}"
+        text = f"{self.kind} {self.pin} {edge} from {state_text(dict(self.before))}"
+        if self.after != self.before:
+            text += f" to {state_text(dict(self.after))}"
+        return text
 
 
 def preamble(title: str, corner: corners.Corner, path: Path) -> list[str]:
@@ -363,7 +369,7 @@ def search_deck(cell: cells.Cell, search: Search, corner: corners.Corner, path: 
 
     if search.kind in ("setup", "hold"):
         # the pair flips about CLK's half-swing point: before it for setup, after it for hold
-        centre = 1e-9 + ramp
+        centre = SETUP_RANGE[1] + ramp
         sign = "-" if search.kind == "setup" else "+"
         clock = f"pwl(0 0 {{centre-ramp/2}} 0 {{centre+ramp/2}} {vdd:g})"
         mate = partner(cell, search.pin)
@@ -374,7 +380,7 @@ def search_deck(cell: cells.Cell, search: Search, corner: corners.Corner, path: 
                          f"{{centre{sign}offset+ramp/2}} {new:g})" if pin in (search.pin, mate)
                          else f"{old:g}")
         low, high = SETUP_RANGE if search.kind == "setup" else HOLD_RANGE
-        reference = 0.9e-9 if search.kind == "setup" else 10 * EVALUATION
+        reference = SETUP_RANGE[1] if search.kind == "setup" else 10 * EVALUATION
         start, timing = "centre", [f"let stop = centre + {EVALUATION:g}"]
     elif search.kind == "high":
         centre = PRECHARGE + ramp
@@ -491,6 +497,64 @@ def leakage_states(cell: cells.Cell) -> list[dict[str, int]]:
 # ---------------------------------------------------------------------------
 # jobs
 # ---------------------------------------------------------------------------
+LEAKAGE_SETTLE = (8e-9, 10e-9)
+LEAKAGE_AGREE = 0.01
+
+
+def clocked_leakage_deck(cell: cells.Cell, states: list[dict], corner: corners.Corner, path: Path) -> str:
+    """Each state as an instance of its own, read at the end of a transient.
+
+    With CLK high the sense latch also has metastable operating points, which
+    the solver finds in some states (tens of uW through the output
+    inverters), so CLK rises from the precharged operating point and the
+    current is read twice after it has settled.
+    """
+    vdd = corner.vdd
+    nodes = port_nodes(cell, corner.name, path)
+    lines = preamble(f"* {cell.name} leakage, {corner.label}", corner, path)
+
+    # the default gmin of 1e-12 S carries as much as a state leaks
+    lines.append(".option gmin=1e-15")
+    prints = []
+    for index, state in enumerate(states):
+        missing = [pin for pin in (*cell.inputs, cell.clock) if pin not in state]
+        if missing:
+            raise CharacteriseError(f"cell {cell.name}: leakage state {index} sets no {', '.join(missing)}")
+        renamed = [f"s{index}_{name}" if name != "0" else name for name in nodes]
+        lines.append(f"vsupply{index} s{index}_vpwr 0 {vdd:g}")
+        for pin in (*cell.inputs, cell.clock):
+            level = (f"pwl(0 0 0.1n 0 0.2n {vdd:g})" if pin == cell.clock and state[pin]
+                     else f"{vdd * state[pin]:g}")
+            lines.append(f"vin{index}_{pin.lower()} s{index}_{node(pin)} 0 {level}")
+        lines.append(f"xcell{index} {' '.join(renamed)} {cell.name}")
+        lines += [f"cload{index}_{output.lower()} s{index}_{node(output)} 0 {LOADS[0]:g}"
+                  for output in sorted(cell.outputs)]
+        sources = [f"vsupply{index}"] + [f"vin{index}_{pin.lower()}" for pin in (*cell.inputs, cell.clock)
+                                         if state[pin]]
+        for step, at in enumerate(LEAKAGE_SETTLE):
+            prints += [f"meas tran current{index}_{pin} find i({pin}) at={at:g}" for pin in sources]
+            power = " ".join(f"- {vdd:g} * current{index}_{pin}" for pin in sources)
+            prints.append(f"let leakage{index}_{step} = {power}")
+        prints.append(f'echo "@ leakage{index} $&leakage{index}_1 $&leakage{index}_0"')
+    lines += [".control", f"tran 10p {LEAKAGE_SETTLE[1] + 0.1e-9:g}", *prints, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_leakage(figures: dict, states: list[dict], where: str) -> dict:
+    """The later of the two readings, once they agree within LEAKAGE_AGREE."""
+    found = {}
+    for index in range(len(states)):
+        values = figures.get(f"leakage{index}", [])
+        if len(values) != 2 or not all(math.isfinite(value) for value in values):
+            raise CharacteriseError(f"{where}: leakage in state {state_text(states[index])} is {values}")
+        late, early = values
+        if abs(late - early) > LEAKAGE_AGREE * abs(late):
+            raise CharacteriseError(f"{where}: leakage in state {state_text(states[index])} is still "
+                                    f"moving, {early:.4g} W then {late:.4g} W")
+        found[f"leakage{index}"] = [late]
+    return found
+
+
 def jobs(cell: cells.Cell, corner: corners.Corner, path: Path) -> list[spice.Job]:
     port_nodes(cell, corner.name, path)
     found = []
@@ -510,7 +574,7 @@ def jobs(cell: cells.Cell, corner: corners.Corner, path: Path) -> list[spice.Job
     found.append(spice.Job(f"{cell.name}-capacitance", capacitance_deck(cell, corner, path),
                            cell.name, corner.name, ("capacitance",), {"capacitance": True}))
     states = leakage_states(cell)
-    found.append(spice.Job(f"{cell.name}-leakage", leakage_deck(cell, states, corner, path), cell.name,
+    found.append(spice.Job(f"{cell.name}-leakage", clocked_leakage_deck(cell, states, corner, path), cell.name,
                            corner.name, tuple(f"leakage{index}" for index in range(len(states))),
                            {"states": states}))
     return found
@@ -629,7 +693,7 @@ def gather(cell: cells.Cell, corner: corners.Corner, results: dict, cell_jobs: l
                     raise CharacteriseError(f"{where}: capacitance of {pins[int(index)]} is {rise:.4g}, {fall:.4g} F")
                 capacitance[pins[int(index)]] = (rise, fall)
         else:
-            leaks = leakage(figures, info["states"], False, where)
+            leaks = leakage(settled_leakage(figures, info["states"], where), info["states"], False, where)
     for output in cell.outputs:
         if output not in clock or output not in data:
             raise CharacteriseError(f"cell {cell.name}, corner {corner.name}: output {output} "
