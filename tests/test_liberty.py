@@ -317,11 +317,134 @@ def test_area_must_be_positive():
         liberty.write(library(replace(tap(), area=0.0)))
 
 
+# clocked cells
+
+def clock_arcs(**changes) -> tuple[liberty.Arc, liberty.Arc]:
+    """The rising_edge and clear arcs of one rail; each is given all four tables."""
+    timing = {"cell_rise": grid(2e-10), "rise_transition": grid(8e-11),
+              "cell_fall": grid(4e-10), "fall_transition": grid(9e-11)}
+    evaluation = liberty.Arc("CLK", "non_unate", timing, {"rise_power": grid(7e-15), "fall_power": grid(2e-15)},
+                             timing_type="rising_edge")
+    clear = liberty.Arc("CLK", "positive_unate", timing, {}, timing_type="clear")
+    return replace(evaluation, **changes.get("evaluation", {})), replace(clear, **changes.get("clear", {}))
+
+
+def sabl_buffer(arcs=None, constraints=None, **clock) -> liberty.Cell:
+    """A dual-rail SABL buffer: Y follows A and Y_N follows A_N on the CLK rise."""
+    constraints = constraints or (liberty.Constraint("CLK", "setup_rising", 5e-12, -1e-12),
+                                  liberty.Constraint("CLK", "hold_rising", 2e-10, 1.9e-10))
+    widths = {"min_pulse_width_high": 2e-10, "min_pulse_width_low": 5.3e-10} | clock
+    pins = (liberty.Pin("A", "input", rise_capacitance=3e-15, fall_capacitance=3e-15, constraints=constraints),
+            liberty.Pin("A_N", "input", rise_capacitance=3e-15, fall_capacitance=3e-15, constraints=constraints),
+            liberty.Pin("CLK", "input", rise_capacitance=5e-15, fall_capacitance=5e-15, clock=True, **widths),
+            liberty.Pin("Y", "output", function="IQ", max_capacitance=LOADS[-1], arcs=arcs or clock_arcs()),
+            liberty.Pin("Y_N", "output", function="IQ_N", max_capacitance=LOADS[-1], arcs=clock_arcs()))
+    flops = (liberty.FlipFlop("IQ", "IQN", "CLK", "A", "!CLK"),
+             liberty.FlipFlop("IQ_N", "IQN_N", "CLK", "A_N", "!CLK"))
+    return liberty.Cell("atr_sabl_buf_1", 20.0, pins, (("!A&!A_N&!CLK", 1e-9),), flip_flops=flops)
+
+
+def test_flip_flops_of_a_clocked_cell():
+    text = block(liberty.write(library(sabl_buffer())), "cell (atr_sabl_buf_1)")
+    assert block(text, "ff (IQ, IQN)") == "\n".join([
+        "    ff (IQ, IQN) {",
+        '      clocked_on : "CLK";',
+        '      next_state : "A";',
+        '      clear : "!CLK";',
+        "    }"])
+    assert 'next_state : "A_N";' in block(text, "ff (IQ_N, IQN_N)")
+    assert text.index("ff (IQ_N, IQN_N)") < text.index("pin (A)")
+
+
+def test_clock_pin():
+    text = block(liberty.write(library(sabl_buffer())), "pin (CLK)")
+    for line in ("clock : true;", "min_pulse_width_high : 0.2;", "min_pulse_width_low : 0.53;",
+                 "rise_capacitance : 0.005;"):
+        assert f"\n      {line}" in text, line
+    assert "timing" not in text
+
+
+def test_clock_arcs_write_their_own_tables():
+    text = block(liberty.write(library(sabl_buffer())), "pin (Y)")
+    timings = re.findall(r"timing \(\) \{.*?\n      \}", text, re.S)
+    assert len(timings) == 2
+    evaluation, clear = sorted(timings, key=lambda group: "clear" in group)
+    assert "timing_type : rising_edge;" in evaluation and "timing_sense : non_unate;" in evaluation
+    assert re.findall(r"(\w+) \(atr_delay_template\)", evaluation) == ["cell_rise", "rise_transition"]
+    assert "timing_type : clear;" in clear and "timing_sense : positive_unate;" in clear
+    assert re.findall(r"(\w+) \(atr_delay_template\)", clear) == ["cell_fall", "fall_transition"]
+    assert text.count("internal_power ()") == 1
+
+
+def test_constraints_are_scalars():
+    text = block(liberty.write(library(sabl_buffer())), "pin (A)")
+    groups = re.findall(r"timing \(\) \{.*?\n      \}", text, re.S)
+    assert [re.search(r"timing_type : (\w+);", group)[1] for group in groups] == ["hold_rising", "setup_rising"]
+    setup = groups[1]
+    assert 'related_pin : "CLK";' in setup
+    assert 'rise_constraint (scalar) {\n          values ("0.005");\n        }' in setup
+    assert 'fall_constraint (scalar) {\n          values ("-0.001");\n        }' in setup
+    assert 'values ("0.2")' in groups[0] and 'values ("0.19")' in groups[0]
+
+
+def test_unknown_timing_type():
+    arcs = clock_arcs(evaluation={"timing_type": "falling_edge"})
+    with pytest.raises(liberty.LibertyError, match="atr_sabl_buf_1.*pin Y .*timing_type 'falling_edge'"):
+        liberty.write(library(sabl_buffer(arcs)))
+
+
+@pytest.mark.parametrize("arc_name, kind", [("evaluation", "cell_rise"), ("evaluation", "rise_transition"),
+                                            ("clear", "cell_fall"), ("clear", "fall_transition")])
+def test_clock_arc_without_its_table(arc_name, kind):
+    timing = {name: grid(1e-10) for name in liberty.TIMING_TABLES if name != kind}
+    arcs = clock_arcs(**{arc_name: {"timing": timing}})
+    with pytest.raises(liberty.LibertyError, match=f"atr_sabl_buf_1.*pin Y from CLK.*: no {kind}$"):
+        liberty.write(library(sabl_buffer(arcs)))
+
+
+@pytest.mark.parametrize("edge", ["high", "low"])
+@pytest.mark.parametrize("value, fails", [
+    ( 0.0,    True),
+    (-1e-12,  True),
+    ( None,   True),
+    ( math.nan, True),
+    ( 1e-30,  False),
+])
+def test_pulse_width_must_be_positive(edge, value, fails):
+    cell = sabl_buffer(**{f"min_pulse_width_{edge}": value})
+    if fails:
+        with pytest.raises(liberty.LibertyError, match=f"pin CLK min_pulse_width_{edge}"):
+            liberty.write(library(cell))
+    else:
+        assert f"min_pulse_width_{edge} : 1e-21;" in liberty.write(library(cell))
+
+
+@pytest.mark.parametrize("kind", ["setup_falling", "hold_falling", "recovery_rising", "rising_edge"])
+def test_unknown_constraint(kind):
+    constraints = (liberty.Constraint("CLK", kind, 5e-12, 5e-12),)
+    with pytest.raises(liberty.LibertyError, match=f"pin A against CLK: constraint '{kind}' is not one of"):
+        liberty.write(library(sabl_buffer(constraints=constraints)))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None])
+def test_constraint_that_is_not_finite(edge, bad):
+    values = {"rise": 5e-12, "fall": 5e-12} | {edge: bad}
+    constraints = (liberty.Constraint("CLK", "hold_rising", **values),)
+    with pytest.raises(liberty.LibertyError, match=f"pin A against CLK hold_rising {edge}_constraint"):
+        liberty.write(library(sabl_buffer(constraints=constraints)))
+
+
+def test_negative_constraint_is_written():
+    constraints = (liberty.Constraint("CLK", "setup_rising", -2e-11, -1e-12),)
+    assert 'values ("-0.02")' in liberty.write(library(sabl_buffer(constraints=constraints)))
+
+
 # readers
 
 def test_opensta_reads_with_no_warning(tmp_path):
     path = tmp_path / "atr__tt_025C_1v80.lib"
-    path.write_text(liberty.write(library(inverter(), tie(), tap(), xor_cell(xor_output()))))
+    path.write_text(liberty.write(library(inverter(), tie(), tap(), xor_cell(xor_output()), sabl_buffer())))
     script = tmp_path / "read.tcl"
     script.write_text(f'read_liberty {path}\nputs "CELLS [llength [get_lib_cells */*]]"\n')
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
@@ -329,12 +452,12 @@ def test_opensta_reads_with_no_warning(tmp_path):
     text = result.stdout + result.stderr
     assert result.returncode == 0, text
     assert not re.search(r"(?im)^\[?(warning|error)", text), text
-    assert "CELLS 4" in text, text
+    assert "CELLS 5" in text, text
 
 
 def test_yosys_reads(tmp_path):
     path = tmp_path / "atr__tt_025C_1v80.lib"
-    path.write_text(liberty.write(library()))
+    path.write_text(liberty.write(library(inverter(), tie(), tap(), sabl_buffer())))
     command = ["yosys", "-q", "-p", f'read_liberty -lib "{path}"']
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
