@@ -53,7 +53,8 @@ views:
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 summary:
-	$(PYTHON) -m atrail.summary --lib lib/atr__tt_025C_1v80.lib $(CELLS)
+	$(PYTHON) -m atrail.summary --lib lib/atr__tt_025C_1v80.lib \
+	    --data lib/atr__tt_025C_1v80.data_to_output.txt $(CELLS)
 
 # atr_inv_1 against the kit's inverter in one fan-out-of-four bench
 KIT_INVERTER := sky130_fd_sc_hd__inv_1

@@ -243,9 +243,10 @@ def clocked_collect(plans: list, results: dict, runs: Path) -> list[Reading]:
         for key, point in points.items():
             clocked.check_point(point, corner.vdd, f"{where} at slew {SLEWS[key[0]]:g} s, "
                                 f"load {LOADS[key[1]]:g} F", "rdelay", "fdelay")
-        merged.setdefault((cell, corner.name, library, output), []).append(points)
+        key = (cell.name, corner.name, output)
+        merged.setdefault(key, (cell, library, []))[2].append(points)
     found = []
-    for (cell, corner, library, output), simulated in merged.items():
+    for (_, corner, output), (cell, library, simulated) in merged.items():
         where = f"cell {cell.name}, corner {corner}, Liberty {library.path}, CLK to {output} over its vectors"
         found += clocked_readings(cell, corner, library, output, simulated, where)
     return found

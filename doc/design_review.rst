@@ -17,7 +17,8 @@ finding with its failing case, its severity, the fix and the test or run that
 covers it. The rows M1 to M8 come from a review of the first landed release, in
 which each finding was shown by a concrete case on the landed cells and
 characteriser. Where that test comes with a later part of the library, the row names
-the part, and the part is on the pending list until it lands.
+the part, and the part is on the pending list until it lands. Row S1 comes from
+signoff's arcs check on the first SABL cells.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,10 @@ the part, and the part is on the pending list until it lands.
      - high
      - SABL models evaluate in phase: each rail is its function ANDed with CLK,
        and both rails clear when CLK falls.
-     - The two-gate case (XOR2 into AND2, inputs rising 50 ps after CLK) in
-       Icarus, which comes with the SABL gates.
+     - The two-gate case tests/cases/cascade (XOR2 into AND2, inputs rising
+       50 ps after CLK) in Icarus, run by tests/test_sabl_verilog.py, which
+       also shows that models in the ff form fail it. The precharge check
+       comes with the routed block.
    * - R2
      - OpenSTA times each SABL stage as a register, so it never sees that the
        whole cascade must finish inside the evaluation half.
@@ -44,7 +47,9 @@ the part, and the part is on the pending list until it lands.
      - The evaluation half-period comes from the cascade bench at ss plus the
        flip-flop's setup and the clock skew. Each SABL gate's data-to-output
        delay is characterised and used in the 10% comparison of the chain.
-     - The cascade bench, which comes with the routed block.
+     - The data-to-output delay is characterised (datasheet section 4.2) and
+       compared once with a second simulation in tests/test_clocked.py. The
+       cascade bench comes with the routed block.
    * - R3
      - With Q = 1 and the spacer at D, the latch keeps Q = 1 while a next state
        of D predicts 0, and both latch halves start equal at power-up.
@@ -90,7 +95,8 @@ the part, and the part is on the pending list until it lands.
      - Constraints are scalar or 2 by 2 with at most 12 bisection steps, the
        characteriser uses the trimmed model include, and the sign-off time is
        measured.
-     - The stage times that `make check` prints (datasheet section 6).
+     - The SABL constraints are scalars from a bisection of 12 steps, and the
+       stage times that `make check` prints (datasheet section 6).
    * - R9
      - The study budgets were smaller than their own sample counts.
      - medium
@@ -234,3 +240,15 @@ the part, and the part is on the pending list until it lands.
        atr_conb_1 were redrawn, and HI's leg now starts at y = 1.91.
      - tests/test_pins.py on every cell's LEF, with cases 5 nm past each
        limit and garbled or missing LEFs. The router probe was not run again.
+   * - S1
+     - signoff's hold check of the ff form stores 0 on Y_N of
+       atr_sabl_and2_1 from the spacer and raises A_N (or B_N) after CLK. A
+       SABL gate evaluates such a rail, as R1 requires, so Y_N rises at any
+       hold up to the end of evaluation (at tt it still failed at 203 ps).
+     - low
+     - None in the cell, which works as intended. The Liberty keeps the hold
+       from a valid pair, which the gate does meet. The two items stand in the
+       pending list with a reason that starts with 'tool:'.
+     - tests/test_clocked.py flips a valid pair 2 ps either side of the
+       Liberty hold of B rising and of A_N falling, in a simulation of its
+       own.

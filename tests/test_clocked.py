@@ -114,11 +114,9 @@ def test_every_search_flips_the_output(cell):
 
 def test_search_text():
     setup = next(search for search in clocked.searches(AND) if search.kind == "setup")
-    assert setup.text == "setup A rise from !A&A_N&B&!B_N"
+    assert setup.text == "setup A rise from !A&A_N&B&!B_N to A&!A_N&B&!B_N"
 
 
-@pytest.mark.xfail(strict=True, reason="a low search's text names the vector before the precharge only, "
-                                       "so three of the AND2's four read alike")
 @pytest.mark.parametrize("cell", [AND, XOR], ids=["and2", "xor2"])
 def test_search_texts_tell_searches_apart(cell):
     texts = [search.text for search in clocked.searches(cell)]
