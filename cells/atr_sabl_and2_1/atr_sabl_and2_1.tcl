@@ -5,14 +5,14 @@ set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. tech sabl.tcl]
 
-# variants
-set spare_fingers 2
-set keep_mk       1
+# variants; a caller that draws another network sets these first
+if {![info exists spare_fingers]} {set spare_fingers 2}
+if {![info exists keep_mk]}       {set keep_mk       1}
 
 # The left lane runs 0.22 past the first T contact, under MB, so that T
 # carries the wiring load that K and MA_N put on T_N; retune it from the
 # extracted T and T_N whenever the network changes.
-set lane_reach    0.22
+if {![info exists lane_reach]}    {set lane_reach    0.22}
 
 # ---------------------------------------------------------------------------
 # network strips
