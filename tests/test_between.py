@@ -102,7 +102,7 @@ def test_garbled_liberty(tmp_path):
 
 def test_no_static_cell(tmp_path):
     build = staged(tmp_path, "atr_tap_1", (ROOT / "lib" / TT.liberty).read_text())
-    with pytest.raises(between.BetweenError, match="no static cell"):
+    with pytest.raises(between.BetweenError, match="no static or clocked cell"):
         between.measure(["atr_tap_1"], [TT], build, 1, runs=tmp_path / "runs")
 
 
