@@ -17,10 +17,11 @@ from its own xschem schematic on the row template of section 2, extracted by the
 sign-off tool, and characterised by the library's own ngspice runs on that
 extracted netlist at the corners of section 4.
 
-This release holds the template and the row cells atr_tap_1, atr_inv_1 and
-atr_conb_1. The SABL, DCVS and sequential cells, the routed block and the
-balance benches are listed in the pending list of the sign-off configuration
-until they are built.
+This release holds the template, the row cells atr_tap_1, atr_inv_1 and
+atr_conb_1, and the SABL gates atr_sabl_and2_1 and atr_sabl_xor2_1. The clock
+driver, the filler, the DCVS and sequential cells, the routed block and the
+signed-off balance bench are listed in the pending list of the sign-off
+configuration until they are built.
 
 2. Template
 ===========
@@ -126,6 +127,97 @@ The table below lists the cells of this release with their devices.
      - 1
      - none
      - ntap to VPWR, ptap to VGND
+   * - atr_sabl_and2_1
+     - @AND_SITES@
+     - A, A_N, B, B_N, CLK (in), Y, Y_N (out)
+     - SABL frame of section 3.1 and the AND/NAND network of section 5.6
+   * - atr_sabl_xor2_1
+     - @XOR_SITES@
+     - A, A_N, B, B_N, CLK (in), Y, Y_N (out)
+     - SABL frame of section 3.1 and a fully connected XOR/XNOR network of
+       six nfet 0.65
+
+3.1 SABL gates
+--------------
+
+A SABL gate evaluates while CLK is high and precharges while it is low. In
+precharge the pfet pair MPC and MPC_N holds the sense nodes S and S_N at VDD,
+so both outputs are low. When CLK rises, the clocked foot MFT connects the
+pull-down network to VGND, the network discharges the top (T or T_N) that the
+input vector selects, and the cross-coupled pair MPX, MNX (and MPX_N, MNX_N)
+resolves, pulling one sense node low. The output inverters give Y = !S and
+Y_N = !S_N, so exactly one rail rises in every evaluation of a valid input
+pair. The always-on nfet MBR joins the two tops, so that both tops and every
+node of the fully connected network discharge in every evaluation, whatever
+the vector. An input pair that arrives after CLK has risen still evaluates,
+which lets SABL gates cascade inside one evaluation phase.
+
+The pins are listed below. Dual-rail pins carry the true rail under the plain
+name and the false rail with the suffix _N.
+
+.. list-table:: Pins of the SABL gates
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - pin
+     - direction
+     - function
+   * - A, A_N, B, B_N
+     - in
+     - input pairs, both low (the spacer) in precharge; one rail of each
+       pair rises in evaluation, and rails only rise while CLK is high
+   * - CLK
+     - in
+     - precharge while low, evaluation while high
+   * - Y, Y_N
+     - out
+     - AND2: Y = A & B, Y_N = A_N | B_N; XOR2: Y = (A & B_N) | (A_N & B),
+       Y_N = (A & B) | (A_N & B_N); both low in precharge
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     - as for every cell
+
+The frame devices are common to both gates and are listed below. Sizes start
+from logical effort against atr_inv_1. Each output inverter is an atr_inv_1,
+which drives four of its own kind at an effort of four. A sense node carries
+2.72 um of gate (its output inverter and the cross-coupled pair), and the
+evaluation path stacks three 0.65 um nfets over the two-finger foot, which
+gives the gate a logical effort near three against atr_inv_1.
+
+.. list-table:: Frame devices (W in um, L 0.15 um)
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - devices
+     - W
+     - role
+   * - MPC, MPC_N
+     - pfet 0.42
+     - precharge of S and S_N, gate CLK
+   * - MPX, MPX_N
+     - pfet 0.42
+     - cross-coupled pull-ups of the sense pair
+   * - MNX, MNX_N
+     - nfet 0.65
+     - cross-coupled pull-downs, from S to T and S_N to T_N
+   * - MPY, MNY and MPY_N, MNY_N
+     - pfet 1.00, nfet 0.65
+     - output inverters
+   * - MBR
+     - nfet 0.42
+     - always-on bridge from T to T_N, gate VPWR
+   * - MFT
+     - nfet 1.30, two fingers
+     - clocked foot from F to VGND
+
+Both rails of every pair use the same device type, finger count and gate
+direction. The layout draws one rail's half of the frame (precharge,
+cross-coupled pair, output inverter and output pin) with one Magic procedure
+(sabl::rail in tech/sabl.tcl), called twice as mirror images about the cell's
+centre line, which lies on a li1 track, so both gates are an odd number of
+sites wide. The XOR network is drawn by one procedure for both halves. The AND
+network is not symmetric, and its layout is described with its study in
+section 5.6.
 
 4. Characterisation
 ===================
@@ -265,6 +357,102 @@ state changes. This library has no such arc yet. A probe of the kind-models
 arcs check of `signoff`, on sky130_fd_sc_hd__xor2_1 characterised this way,
 found the unconditional B to X rise transition at ss 7.1% above ngspice at 466.5
 ps and 3.66 fF, a point that the four points of `make between` do not reach.
+
+4.2 Clocked cells
+-----------------
+
+The SABL gates are characterised as clocked cells by atrail/clocked.py. Each
+output rail is an ff group loaded with its rail's function on the rising edge
+of CLK and cleared while CLK is low. For atr_sabl_and2_1 these are
+``ff (IQ, IQN) {clocked_on : "CLK"; next_state : "A&B"; clear : "!CLK";}`` for
+Y and ``ff (IQ_N, IQN_N)`` with next_state ``"A_N|B_N"`` for Y_N. Each output
+has a rising_edge arc from CLK (cell_rise and rise_transition, evaluation) and
+a clear arc from CLK (cell_fall and fall_transition, precharge), on the grid of
+section 4 with the CLK transition as index_1, and an internal_power group from
+CLK whose rise_power is the evaluation energy and whose fall_power is the
+precharge energy. Every data rail has setup_rising and hold_rising against
+CLK, with a rise and a fall constraint, and CLK has min_pulse_width_high and
+min_pulse_width_low. The sign-off configuration gives each gate
+``precharge = "!CLK"`` and, as legal inputs, the dual-rail pairs or the
+all-low spacer.
+
+The arc decks hold the inputs at one valid vector and start from the
+precharged operating point with CLK low. CLK rises and falls once, and each
+phase lasts the CLK edge, 1.5 ns and 40 kOhm times the load. Each table
+takes, point by point, the worst of the vectors that raise its output, which
+is what signoff's arcs check expects of an arc without a `when`. The 1.5 ns
+are set by the energy. With the inputs held high the network tops recharge
+slowly, and the precharge energy of the AND2 at ss read 22.7, 33.8, 36.7 and
+38.1 fJ over phases of 0.5, 1, 2 and 4 ns. The clocked decks run at reltol
+1e-5, which on the extracted AND2 at tt moved no delay by more than 0.03%, no
+transition by more than 0.3% and no energy by more than 0.5% against the
+1e-6 of the static decks, and halved their time.
+
+The constraints and pulse widths are scalars, found by bisection with 50 ps
+transitions on CLK and on the data and a 5 fF load on each output, the point
+at which signoff checks a scalar. A setup or hold search flips one input pair
+(both rails switch together, so the inputs stay legal) at a time measured
+between half-swing points, before the CLK edge for setup and after it for
+hold. A run works when the rail that should rise ends above 90% of VDD, the
+other rail stays below 10%, and the delay from CLK is no more than 1% above
+that of a reference run, whose pair flips 0.5 ns before CLK (setup) or not at
+all (hold). This is the criterion that signoff applies (no glitch, under 1%
+push-out). Each search runs the reference, both ends of its bracket, which
+must work and fail, and 12 bisection steps over -0.5 to 0.5 ns (setup) or
+-0.5 to 0.8 ns (hold), and the Liberty takes the upper end of the final
+bracket. Each rail and edge takes the greatest value over the vectors in
+which the flip changes the output.
+
+The minimum CLK high width is the shortest pulse after which the evaluating
+rail still peaks above 90% of VDD with the other rail below 10%, the worst
+over the four vectors. The minimum low width is the shortest precharge
+between an evaluation and one of the opposite output after which the second
+evaluation is still within 1% push-out, the worst over the four vectors.
+signoff does not simulate pulse widths, and tests/test_clocked.py checks both
+2 ps either side of the Liberty value in simulations of its own.
+
+The data-to-output delay is the delay of a cascaded gate. CLK has risen, the
+vector's high rails rise together and cross half swing 200 ps after CLK does,
+and the delay runs from that crossing to the output's. It is taken over three
+data transitions and three loads of the grid (every other index), the worst
+over the vectors that raise each output, and written beside the Liberty as
+lib/atr__CORNER.data_to_output.txt, because the ff form has no place for it.
+tests/test_clocked.py measures one point again in a deck of its own, with the
+data 300 ps after CLK, and holds the two within 3% (they agreed within
+0.01%). Measured from CLK instead, that delay reads 300 ps longer.
+
+Leakage is given in nine states: the spacer in precharge and each vector in
+precharge and in evaluation. With CLK high the sense latch also has
+metastable operating points, which the solver found in some states (tens of
+uW through the output inverters at ss), so each state is read at the end of
+a 10 ns transient that starts from the precharged operating point, twice,
+8 and 10 ns in, which must agree within 1%. Input capacitance is the charge
+over swing of each pin ramped alone, with CLK low and the data at the spacer.
+
+The ff form predicts a stored 0 against a rail that rises after CLK. A SABL
+gate evaluates such a rail, as the cascade needs. signoff's hold check stores
+0 on Y_N of atr_sabl_and2_1 from the spacer and raises A_N or B_N after CLK,
+which no hold short of the end of evaluation can meet. These four items (two
+rails, two corners) stand in the pending list (design review S1). The Liberty
+keeps the hold from a valid pair, which the gate meets and which signoff
+checks on every other rail and edge.
+
+The Verilog model of a SABL gate evaluates in phase: each rail is its
+function ANDed with CLK, so a cascaded gate whose inputs rise after CLK still
+evaluates, and both rails clear when CLK falls. The rise delay of each CLK path
+is the rising_edge cell_rise and the fall delay the clear cell_fall, at the
+middle table entry. $setup and $hold come from the constraints, with a
+negative limit written as 0 and its Liberty value in a comment, because
+Verilog's $setup and $hold take none, and $width from the pulse widths. The
+data rails have no path delay, because the Liberty has no data-to-output arc.
+A two-gate case (tests/cases/cascade: atr_sabl_xor2_1 into atr_sabl_and2_1,
+ports rising 50 ps after CLK) runs in Icarus Verilog with these models in
+tests/test_sabl_verilog.py. Both gates give their complementary pair in the
+same evaluation phase in all eight cycles and return to (0, 0) in every
+precharge, while models of the ff form leave both gates at (0, 0).
+
+`make between` reads each CLK arc's tables against the worst vector at the
+four points of section 4.1 as well.
 
 5. Measured figures
 ===================
