@@ -99,24 +99,15 @@ def schematic(text: str, item: Variant) -> str:
 
 
 def spares(line: str, count: int) -> list[str]:
-    """A spare device split as drawn.
+    """A spare device resized to its finger count, or dropped at none.
 
-    Each floating contact of a spare strip is its own net, because the
-    layout ties no two of them together: it serves the finger on either
-    side, and the last one serves one finger when the count is odd.
+    The layout joins the floating contacts of a strip on the mid track, so
+    each strip is one device whatever its count.
     """
-    fields = line.split()
-    device, floating = fields[0], fields[3]
-    found = []
-    for index, first in enumerate(range(1, count + 1, 2)):
-        fingers = min(2, count - first + 1)
-        suffix = "" if index == 0 else str(index + 1)
-        copy = [device + suffix, fields[1], fields[2], floating + suffix, *fields[4:]]
-        text = " ".join(copy)
-        text = re.sub(r"\bW=\S+", f"W={round(FINGER * fingers, 4):g}", text)
-        text = re.sub(r"\bnf=\S+", f"nf={fingers}", text)
-        found.append(text)
-    return found
+    if count == 0:
+        return []
+    text = re.sub(r"\bW=\S+", f"W={round(FINGER * count, 4):g}", line)
+    return [re.sub(r"\bnf=\S+", f"nf={count}", text)]
 
 
 def configuration(item: Variant, folder: Path) -> str:

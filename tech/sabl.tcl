@@ -7,7 +7,12 @@
 namespace eval sabl {
     variable width  0
     variable axis   0
+    variable inner  0
     variable pins
+
+    # room on each side of the axis for the input crossings
+    variable gap            0.48
+    variable crossing       0.48
 
     # device rows
     variable ndiff_bottom   0.60
@@ -65,6 +70,7 @@ namespace eval sabl {
 proc sabl::setup {width} {
     set sabl::width $width
     set sabl::axis [expr {$width / 2.0}]
+    set sabl::inner [expr {$sabl::axis - $sabl::gap - 0.58}]
     array unset sabl::pins
 }
 
@@ -150,6 +156,7 @@ proc sabl::label {names} {
 # takes the other rail's wire on this rail's own cross gate.
 proc sabl::rail {side output wire_row pad_row} {
     variable axis
+    variable gap
     variable out_y
     variable out_gate
     variable out_rail
@@ -168,13 +175,14 @@ proc sabl::rail {side output wire_row pad_row} {
     variable lane
     variable track
 
-    set sense     [expr {$axis - 1.06}]
-    set cross     [expr {$axis - 0.82}]
-    set inner     [expr {$axis - 0.58}]
-    set charge    [expr {$axis - 1.30}]
-    set supply    [expr {$axis - 1.54}]
-    set clock_pin [expr {$axis - 1.44}]
-    set cross_cut [expr {$axis - 0.64}]
+    set centre    [expr {$axis - $gap}]
+    set sense     [expr {$centre - 1.06}]
+    set cross     [expr {$centre - 0.82}]
+    set inner     [expr {$centre - 0.58}]
+    set charge    [expr {$centre - 1.30}]
+    set supply    [expr {$centre - 1.54}]
+    set clock_pin [expr {$centre - 1.44}]
+    set cross_cut [expr {$centre - 0.64}]
 
     # output inverter
     sabl::box $side ndiff 0.135 $ndiff_bottom [expr {$out_rail + 0.125}] $ndiff_top
@@ -242,7 +250,7 @@ proc sabl::bridge {} {
     variable ndiff_top
     sabl::gate left $axis [expr {$bridge_bottom - 0.13}] 2.85 nfet $bridge_bottom $ndiff_top
     sabl::pad left $axis {2.60 2.77}
-    sabl::strap left $axis 2.52 $atr::row_height
+    sabl::box left locali [expr {$axis - 0.165}] 2.60 [expr {$axis + 0.165}] $atr::row_height
 }
 
 # ---------------------------------------------------------------------------
@@ -274,4 +282,57 @@ proc sabl::foot {} {
     sabl::pin left CLK 1.075 1.91 1.325 2.90
     sabl::run left $foot_f [expr {$width - $foot_f}] $track(foot)
     sabl::run left 1.20 [expr {$width - 1.20}] $track(clock)
+}
+
+# ---------------------------------------------------------------------------
+# input pair: two lines that trade tracks at the axis
+# ---------------------------------------------------------------------------
+# Each rail lies on the top track beside VPWR over one half and on the upper
+# track over the other, so both see the same rail, clock line and risers.
+# The second rail passes under the first's jog on li1, below the bridge tie.
+# Which rail goes second is a cell's choice: the crossing adds about 0.1 fF
+# to VPWR, and a cell gives it to the rail that has less from its risers.
+# Risers are {name side x}, x from that side's edge.
+proc sabl::pair {first second risers} {
+    variable axis
+    variable track
+    variable crossing
+
+    set on(left,$first)   top
+    set on(right,$first)  upper
+    set on(left,$second)  upper
+    set on(right,$second) top
+
+    # every riser reaches the top track, so that the two rails' risers match
+    set outer $axis
+    set drawn {}
+    foreach riser $risers {
+        lassign $riser name side x
+        set high 2.90
+        sabl::landing $side $x 1.91 $high
+        sabl::via $side $x $track($on($side,$name))
+        set outer [expr {min($outer, $x)}]
+        lappend drawn [list $name $side $x $high]
+    }
+
+    # first rail: a met1 jog on the axis
+    sabl::run left $outer $axis $track(top)
+    sabl::run right $outer $axis $track(upper)
+    sabl::box left metal1 [expr {$axis - 0.07}] [expr {$track(upper) - 0.07}] \
+        [expr {$axis + 0.07}] [expr {$track(top) + 0.07}]
+
+    # second rail: vias either side of the jog, li1 between them, each piece
+    # wide enough for a router's mcon where it meets a li1 track
+    set near [expr {$axis - $crossing}]
+    set low 2.15
+    sabl::run left $outer $near $track(upper)
+    sabl::run right $outer $near $track(top)
+    sabl::via left $near $track(upper)
+    sabl::via right $near $track(top)
+    sabl::landing left $near $low 2.53
+    sabl::landing right $near $low 2.90
+    sabl::box left locali [expr {$near - 0.125}] $low [expr {2 * $axis - $near + 0.125}] \
+        [expr {$low + 0.17}]
+    sabl::landing left $axis $low [expr {$low + 0.25}]
+    return $drawn
 }

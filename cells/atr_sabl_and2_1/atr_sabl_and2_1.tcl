@@ -61,7 +61,8 @@ proc strip_end {placed} {
 }
 
 # smallest odd site count that keeps the centre clear of both strips
-set reach [expr {max([strip_end [place $left]], [strip_end [place $right]]) + 0.27 + 1.185}]
+set reach [expr {max([strip_end [place $left]], [strip_end [place $right]]) + 0.27 + 1.185
+                 + $sabl::gap}]
 set sites [expr {int(ceil($reach / 0.24 - 1e-9))}]
 if {$sites % 2 == 0} {incr sites}
 
@@ -71,23 +72,15 @@ sabl::setup $width
 # ---------------------------------------------------------------------------
 # one strip: diffusion, gates with their risers, contacts with their ties
 # ---------------------------------------------------------------------------
-# riser top and met1 track of each gate net; B and B_N are pins, VPWR runs
-# up to the rail
-array set riser {
-    B     {2.90 ""}
-    B_N   {2.90 ""}
-    A     {2.53 upper}
-    A_N   {2.90 top}
-    VPWR  {3.33 ""}
-}
+set inputs {A A_N B B_N}
 
 proc strip {side items {reach 0}} {
-    global riser
     set placed [place $items]
-    set top [expr {$sabl::axis - 0.58}]
+    set top $sabl::inner
     set tops {}
     set ties {}
     set risers {}
+    set floating {}
 
     # diffusion, split at a break
     set from $sabl::foot_f
@@ -110,19 +103,21 @@ proc strip {side items {reach 0}} {
 
     foreach item $placed {
         lassign $item kind name x
-        if {$kind eq "g"} {
+        if {$kind eq "g" && $name eq "VPWR"} {
+            # MK's poly runs up to a contact at the rail; a li1 riser would
+            # run beside B_N alone and couple it to VPWR
+            sabl::gate $side $x $sabl::gate_low 3.145 nfet $sabl::ndiff_bottom $sabl::ndiff_top
+            sabl::box $side poly [expr {$x - 0.165}] 2.875 [expr {$x + 0.165}] 3.145
+            sabl::cut $side polycont $x 2.925 3.095
+            sabl::box $side locali [expr {$x - 0.165}] 2.925 [expr {$x + 0.165}] $atr::row_height
+        } elseif {$kind eq "g"} {
             sabl::gate $side $x $sabl::gate_low 2.24 nfet $sabl::ndiff_bottom $sabl::ndiff_top
             sabl::pad $side $x $sabl::row(U)
             set track [expr {$x + 0.01}]
-            lassign $riser($name) high line
-            sabl::landing $side $track 1.91 [expr {min($high, 2.90)}]
-            if {$high > 2.90} {
-                sabl::box $side locali [expr {$track - 0.085}] 2.90 [expr {$track + 0.085}] $high
+            if {$name in {B B_N}} {
+                sabl::landing $side $track 1.91 2.90
             }
-            if {$line ne ""} {
-                sabl::via $side $track $sabl::track($line)
-            }
-            lappend risers [list $name $track]
+            lappend risers [list $name $side $track]
         } else {
             sabl::cut $side ndiffc $x {*}$sabl::ncut
             switch $name {
@@ -137,9 +132,18 @@ proc strip {side items {reach 0}} {
                 }
                 default {
                     sabl::box $side locali [expr {$x - 0.165}] 0.66 [expr {$x + 0.165}] 1.38
+                    if {$name in {P P_N}} {lappend floating $x}
                 }
             }
         }
+    }
+
+    # floating spare contacts joined on the mid track, one device a strip
+    if {[llength $floating] > 1} {
+        foreach x $floating {
+            sabl::via $side $x $sabl::track(mid)
+        }
+        sabl::run $side [lindex $floating 0] [lindex $floating end] $sabl::track(mid)
     }
 
     # network top, tied under the diffusion to the cross device
@@ -160,39 +164,23 @@ sabl::foot
 lassign [strip left $left $lane_reach] left_risers left_ties
 lassign [strip right $right] right_risers right_ties
 
-# input lines over both strips
-foreach {name line} {A upper A_N top} {
-    set xs {}
-    foreach entry $left_risers {
-        if {[lindex $entry 0] eq $name} {lappend xs [lindex $entry 1]}
-    }
-    foreach entry $right_risers {
-        if {[lindex $entry 0] eq $name} {lappend xs [expr {$width - [lindex $entry 1]}]}
-    }
-    set xs [lsort -real $xs]
-    if {[llength $xs] == 1} {
-        # a lone via pad is under the met1 minimum area
-        sabl::run left [expr {$xs - 0.25}] [expr {$xs + 0.25}] $sabl::track($line)
-    } else {
-        sabl::run left [lindex $xs 0] [lindex $xs end] $sabl::track($line)
-    }
-    set x [lindex $xs 0]
-    set pin($name) [list $x [lindex $riser($name) 0]]
+# input lines over both strips, trading tracks at the axis
+set risers [concat $left_risers $right_risers]
+set drawn [sabl::pair A_N A [lsearch -all -inline -regexp $risers {^A(_N)? }]]
+foreach riser [lsearch -all -inline -regexp $risers {^B(_N)? }] {
+    lappend drawn [list {*}$riser 2.90]
 }
 
 # pins on the leftmost riser of each input
-foreach name {A A_N} {
-    lassign $pin($name) x high
-    sabl::pin left $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] $high
-}
-foreach {side name} {left B right B_N} {
-    set risers [set ${side}_risers]
-    foreach entry $risers {
-        if {[lindex $entry 0] eq $name} {
-            set x [lindex $entry 1]
-            sabl::pin $side $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] 2.90
-        }
+foreach name $inputs {
+    set found {}
+    foreach riser $drawn {
+        lassign $riser net side x high
+        if {$net ne $name} continue
+        lappend found [list [expr {$side eq "left" ? $x : $width - $x}] $high]
     }
+    lassign [lindex [lsort -real -index 0 $found] 0] x high
+    sabl::pin left $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] $high
 }
 
 # M joins MA and MB on the left to MA_N on the right; the line runs on over

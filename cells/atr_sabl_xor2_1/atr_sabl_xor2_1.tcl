@@ -5,13 +5,13 @@ set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. tech sabl.tcl]
 
-set width [atr::begin atr_sabl_xor2_1 19]
+set width [atr::begin atr_sabl_xor2_1 21]
 sabl::setup $width
 
 # one half of the network: MB, MA1, MA2 on the left and MB_N, MA2_N, MA1_N
 # on the right; mid_track and inner_track take the two middle nodes
 proc network_half {side b_pin mid_track inner_track} {
-    set top [expr {$sabl::axis - 0.58}]
+    set top $sabl::inner
 
     sabl::box $side ndiff $sabl::foot_f $sabl::ndiff_bottom 2.995 $sabl::ndiff_top
     foreach gate {1.67 2.15 2.63} {
@@ -32,13 +32,9 @@ proc network_half {side b_pin mid_track inner_track} {
     sabl::strap $side 2.39 [lindex $sabl::lane 0] 1.27
     sabl::box $side locali 2.305 [lindex $sabl::lane 0] [expr {$top + 0.085}] [lindex $sabl::lane 1]
 
-    # input risers on their tracks
+    # B riser; the A risers come with their lines
     sabl::landing $side 1.68 1.91 2.90
     sabl::pin $side $b_pin 1.555 1.91 1.805 2.90
-    sabl::landing $side 2.16 1.91 2.90
-    sabl::via $side 2.16 $sabl::track(top)
-    sabl::landing $side 2.64 1.91 2.53
-    sabl::via $side 2.64 $sabl::track(upper)
 }
 
 # frame
@@ -50,10 +46,12 @@ sabl::foot
 # network
 network_half left  B   low mid
 network_half right B_N mid low
-sabl::pin left A   2.515 1.91 2.765 2.53
-sabl::pin left A_N 2.035 1.91 2.285 2.90
-sabl::run left 2.64 [expr {$width - 2.64}] $sabl::track(upper)
-sabl::run left 2.16 [expr {$width - 2.16}] $sabl::track(top)
+foreach riser [sabl::pair A A_N {{A_N left 2.16} {A left 2.64} {A_N right 2.16} {A right 2.64}}] {
+    lassign $riser name side x high
+    if {$side eq "left"} {
+        sabl::pin left $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] $high
+    }
+}
 
 # middle nodes cross; each line reaches over both network tops alike
 sabl::run left 1.91 [expr {$width - 2.245}] $sabl::track(low)
