@@ -71,43 +71,39 @@ def variant(name: str) -> Variant:
 # views of one variant
 # ---------------------------------------------------------------------------
 def schematic(text: str, item: Variant) -> str:
-    """The schematic netlist with the spares resized or dropped, and MK dropped with K joined to F."""
-    lines, seen = [], set()
+    """The schematic netlist with the variant's network, whichever network it starts from.
+
+    MB_N, MK and the spares are written anew from MB_N's model and sizes, so
+    that a committed default without MK or spares still yields every variant.
+    The layout joins the floating contacts of a spare strip, so each strip is
+    one device whatever its finger count.
+    """
+    lines, network, place = [], None, None
     for line in text.splitlines():
         fields = line.split()
         device = fields[0].upper() if fields else ""
-        if device in ("XMS", "XMS_N"):
-            seen.add(device)
-            lines += spares(line, item.spare_fingers)
+        if device in ("XMS", "XMS_N", "XMK"):
             continue
-        elif device == "XMK":
-            seen.add(device)
-            if not item.keep_mk:
-                continue
-        elif device == "XMB_N":
-            seen.add(device)
-            if fields[3] != "K":
-                raise VariantError(f"{SCHEMATIC}: XMB_N has source {fields[3]}, not K")
-            if not item.keep_mk:
-                fields[3] = "F"
-                line = " ".join(fields)
+        if device == "XMB_N":
+            network, place = fields, len(lines)
+            continue
         lines.append(line)
-    missing = {"XMS", "XMS_N", "XMK", "XMB_N"} - seen
-    if missing:
-        raise VariantError(f"{SCHEMATIC}: no device {', '.join(sorted(missing))}")
+    if network is None:
+        raise VariantError(f"{SCHEMATIC}: no device XMB_N")
+
+    def device(name: str, drain: str, gate: str, source: str, fingers: int = 1) -> str:
+        text = " ".join([name, drain, gate, source, *network[4:]])
+        text = re.sub(r"\bW=\S+", f"W={round(FINGER * fingers, 4):g}", text)
+        return re.sub(r"\bnf=\S+", f"nf={fingers}", text)
+
+    group = [device(network[0], network[1], network[2], "K" if item.keep_mk else "F")]
+    if item.keep_mk:
+        group.append(device("XMK", "K", "VPWR", "F"))
+    if item.spare_fingers:
+        group.append(device("XMS", "T", "A_N", "P", item.spare_fingers))
+        group.append(device("XMS_N", "T_N", "A", "P_N", item.spare_fingers))
+    lines[place:place] = group
     return f"** {CELL} variant {item.name}, written by atrail.variants\n" + "\n".join(lines) + "\n"
-
-
-def spares(line: str, count: int) -> list[str]:
-    """A spare device resized to its finger count, or dropped at none.
-
-    The layout joins the floating contacts of a strip on the mid track, so
-    each strip is one device whatever its count.
-    """
-    if count == 0:
-        return []
-    text = re.sub(r"\bW=\S+", f"W={round(FINGER * count, 4):g}", line)
-    return [re.sub(r"\bnf=\S+", f"nf={count}", text)]
 
 
 def configuration(item: Variant, folder: Path) -> str:

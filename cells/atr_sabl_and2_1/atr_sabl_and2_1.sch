@@ -163,22 +163,13 @@ C {devices/lab_pin.sym} 160 -150 0 0 {name=l70 lab=B}
 C {devices/lab_pin.sym} 250 -150 0 1 {name=l71 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -150 0 0 {name=MB_N L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 420 -180 420 -200 {lab=T_N}
-N 420 -120 420 -100 {lab=K}
+N 420 -120 420 -100 {lab=F}
 N 380 -150 360 -150 {lab=B_N}
 N 420 -150 450 -150 {lab=VNB}
 C {devices/lab_pin.sym} 420 -200 0 1 {name=l72 lab=T_N}
-C {devices/lab_pin.sym} 420 -100 0 1 {name=l73 lab=K}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l73 lab=F}
 C {devices/lab_pin.sym} 360 -150 0 0 {name=l74 lab=B_N}
 C {devices/lab_pin.sym} 450 -150 0 1 {name=l75 lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -150 0 0 {name=MK L=0.15 W=0.65 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 620 -180 620 -200 {lab=K}
-N 620 -120 620 -100 {lab=F}
-N 580 -150 560 -150 {lab=VPWR}
-N 620 -150 650 -150 {lab=VNB}
-C {devices/lab_pin.sym} 620 -200 0 1 {name=l76 lab=K}
-C {devices/lab_pin.sym} 620 -100 0 1 {name=l77 lab=F}
-C {devices/lab_pin.sym} 560 -150 0 0 {name=l78 lab=VPWR}
-C {devices/lab_pin.sym} 650 -150 0 1 {name=l79 lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MS L=0.15 W=1.3 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 820 -180 820 -200 {lab=T}
 N 820 -120 820 -100 {lab=P}
@@ -203,7 +194,6 @@ T {MNX/MPX pair: sense amplifier, n 0.65 matches one pull-down device, p 0.42 mi
 T {MPC pair: precharge, p 0.42; sense node load 2.72 um of gate} -400 490 0 0 0.3 0.3 {}
 T {MBR: always-on bridge between the network tops T and T_N, 0.42} -400 520 0 0 0.3 0.3 {}
 T {MFT: clocked foot, two fingers of 0.65 so the foot is no slower than one stack device} -400 550 0 0 0.3 0.3 {}
-T {MA, MB, MA_N, MB_N: fully connected AND/NAND network, 0.65 each} -400 580 0 0 0.3 0.3 {}
-T {MK: always-on device under MB_N, so every pull-down path is two devices deep} -400 610 0 0 0.3 0.3 {}
-T {MS, MS_N: A-gated spares (1.3, two fingers), one A-gated device on each top in every vector} -400 640 0 0 0.3 0.3 {}
-T {S falls and Y rises when A and B are high; S_N falls and Y_N rises otherwise} -400 670 0 0 0.3 0.3 {}
+T {MA, MB, MA_N, MB_N: fully connected AND/NAND network, 0.65 each; MB_N sits on F} -400 580 0 0 0.3 0.3 {}
+T {MS, MS_N: A-gated spares (1.3, two fingers), one A-gated device on each top in every vector} -400 610 0 0 0.3 0.3 {}
+T {S falls and Y rises when A and B are high; S_N falls and Y_N rises otherwise} -400 640 0 0 0.3 0.3 {}

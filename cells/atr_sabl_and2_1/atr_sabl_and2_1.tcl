@@ -7,12 +7,12 @@ source [file join $here .. .. tech sabl.tcl]
 
 # variants; a caller that draws another network sets these first
 if {![info exists spare_fingers]} {set spare_fingers 2}
-if {![info exists keep_mk]}       {set keep_mk       1}
+if {![info exists keep_mk]}       {set keep_mk       0}
 
-# The left lane runs 0.22 past the first T contact, under MB, so that T
-# carries the wiring load that K and MA_N put on T_N; retune it from the
-# extracted T and T_N whenever the network changes.
-if {![info exists lane_reach]}    {set lane_reach    0.22}
+# The left lane runs 0.56 past the first T contact, under MB, so that T
+# carries the wiring load that MA_N at the far end of its strip puts on T_N;
+# retune it from the extracted T and T_N whenever the network changes.
+if {![info exists lane_reach]}    {set lane_reach    0.56}
 
 # ---------------------------------------------------------------------------
 # network strips
