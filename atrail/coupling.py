@@ -24,11 +24,17 @@ def capacitances(netlist: Path) -> dict[tuple[str, str], float]:
     if not netlist.is_file():
         raise CouplingError(f"no netlist {netlist}")
     found: dict[tuple[str, str], float] = defaultdict(float)
-    for line in netlist.read_text().splitlines():
+    for number, line in enumerate(netlist.read_text().splitlines(), 1):
         fields = line.split()
-        if len(fields) >= 4 and fields[0].upper().startswith("C"):
-            ends = tuple(sorted(field.upper() for field in fields[1:3]))
-            found[ends] += float(fields[3]) * 1e15
+        if fields and fields[0].upper().startswith("C"):
+            try:
+                ends = tuple(sorted(field.upper() for field in fields[1:3]))
+                value = float(fields[3])
+            except (IndexError, ValueError):
+                raise CouplingError(f"{netlist}:{number}: unparsed capacitor {line.strip()!r}") from None
+            if len(ends) != 2 or not value >= 0:
+                raise CouplingError(f"{netlist}:{number}: unparsed capacitor {line.strip()!r}")
+            found[ends] += value * 1e15
     if not found:
         raise CouplingError(f"{netlist}: no capacitance")
     return dict(found)
@@ -57,8 +63,9 @@ def report(name: str, netlist: Path) -> str:
     lines.append(f"{'pair':<10}{'first':>8}{'second':>8}{'diff %':>8}")
     for first, second in PAIRS:
         one, other = total(table, first), total(table, second)
-        if not other:
-            raise CouplingError(f"{netlist}: no capacitance on {second}")
+        for net, value in ((first, one), (second, other)):
+            if not value:
+                raise CouplingError(f"{netlist}: no capacitance on {net}")
         lines.append(f"{first + '/' + second:<10}{one:8.3f}{other:8.3f}"
                      f"{100 * (one - other) / other:8.2f}")
     return "\n".join(lines) + "\n"
