@@ -18,8 +18,8 @@ The cells of this release are listed below.
 | atr_inv_1  | static | Y = !A                                | 0.96 x 3.33 |
 | atr_conb_1 | tie    | HI = 1, LO = 0                        | 1.44 x 3.33 |
 | atr_tap_1  | tap    | ties nwell to VPWR, substrate to VGND | 0.48 x 3.33 |
-| atr_sabl_and2_1 | sabl | Y = A & B, Y_N = !(A & B) in evaluation, both low in precharge | @AND_SIZE@ |
-| atr_sabl_xor2_1 | sabl | Y = A ^ B, Y_N = !(A ^ B) in evaluation, both low in precharge | @XOR_SIZE@ |
+| atr_sabl_and2_1 | sabl | Y = A & B, Y_N = !(A & B) in evaluation, both low in precharge | 11.04 x 3.33 |
+| atr_sabl_xor2_1 | sabl | Y = A ^ B, Y_N = !(A ^ B) in evaluation, both low in precharge | 10.08 x 3.33 |
 
 The datasheet (doc/datasheet.rst) gives the template, the pins and the measured
 figures. The cells that are not built yet, and every figure that is not met yet,
