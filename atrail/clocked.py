@@ -48,8 +48,8 @@ HOLD_RANGE = (-0.5e-9, 0.8e-9)
 WIDTH_LONGEST = 2e-9
 
 # The clocked decks run at reltol 1e-5, which halves their time.  On the
-# extracted AND2 at tt it moved no delay by 0.03%, no slew by 0.3% and no
-# energy by 0.5% against the static decks' 1e-6.
+# extracted AND2 at tt it moved no delay by more than 0.03%, no slew by more
+# than 0.3% and no energy by more than 0.5% against the static decks' 1e-6.
 CLOCKED_SIMULATOR = SIMULATOR.replace("reltol=1e-6", "reltol=1e-5")
 
 # data-to-output grid: every other slew and load of the tables
@@ -130,10 +130,6 @@ def partner(cell: cells.Cell, pin: str) -> str:
     raise CharacteriseError(f"cell {cell.name}: pin {pin} is in no pair")
 
 
-def other(cell: cells.Cell, output: str) -> str:
-    return partner(cell, output)
-
-
 def searches(cell: cells.Cell) -> list[Search]:
     """Constraint searches: each rail, edge and kind, in every vector that the flip changes."""
     found = []
@@ -196,7 +192,7 @@ def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corne
     """
     slews, loads = slews or SLEWS, loads or LOADS
     vdd = corner.vdd
-    out, rest = f"v({node(output)})", f"v({node(other(cell, output))})"
+    out, rest = f"v({node(output)})", f"v({node(partner(cell, output))})"
     clock = (f"pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{first+ramp+window}} {vdd:g} "
              f"{{first+2*ramp+window}} 0)")
     lines = preamble(f"* {cell.name} CLK to {output} when {state_text(state)}, {corner.label}", corner, path)
@@ -267,7 +263,7 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
     slews, loads = slews or DATA_SLEWS, loads or DATA_LOADS
     vdd = corner.vdd
     clock_ramp = CONSTRAINT_SLEW * RAMP_PER_SLEW
-    out, rest = f"v({node(output)})", f"v({node(other(cell, output))})"
+    out, rest = f"v({node(output)})", f"v({node(partner(cell, output))})"
     high = [pin for pin, value in state.items() if value]
     edges = [("first", "first+clock+window")]
     clock = "pwl(0 0 " + " ".join(
@@ -301,7 +297,7 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
               f"    let fall2 = rise2 + {clock_ramp:g} + window",
               f"    let finish = fall2 + {clock_ramp:g} + window",
               "    let tstep = ramp / 50",
-              f"    let tmax = {min(clock_ramp, 1e9):g} / 10",
+              f"    let tmax = {clock_ramp:g} / 10",
               "    if ramp < tmax * 10",
               "      let tmax = ramp / 10",
               "    end",
@@ -365,7 +361,7 @@ def search_deck(cell: cells.Cell, search: Search, corner: corners.Corner, path: 
     before, after = dict(search.before), dict(search.after)
     judged = after if search.kind in ("setup", "low") else before
     good = node(evaluated(cell, judged))
-    bad = node(other(cell, evaluated(cell, judged)))
+    bad = node(partner(cell, evaluated(cell, judged)))
 
     if search.kind in ("setup", "hold"):
         # the pair flips about CLK's half-swing point: before it for setup, after it for hold

@@ -266,8 +266,8 @@ max_capacitance.
    * - output load (pF)
      - 0.0005, 0.001077, 0.002321, 0.005, 0.01077, 0.02321, 0.05
 
-Where an output follows an input in more than one state of the other inputs
-(XOR, or a SABL gate's CLK arcs over its input vectors), each state gets its own
+Where an output of a static cell follows an input in more than one state of
+the other inputs (as in an XOR), each state gets its own
 timing and internal_power group with `when` and `sdf_cond`, and one more timing
 group without a condition carries the worst delay and the worst transition over
 the states, each taken point by point on its own. The state with the later edge
@@ -299,8 +299,9 @@ axes (0.186 and 0.988 ns against 0.0034 and 0.034 pF, the geometric middles of
 two grid cells) and compares each table with ngspice. Delay and transition must
 agree within the specification's 5% or 2 ps, which `make check` enforces. The
 energies are reported and are not bounded by this check. The table below gives
-the worst point of each table kind over atr_inv_1 at tt and ss in the run of
-2026-12-20 (build/between/report.txt), errors being Liberty less ngspice.
+the worst point of each table kind over atr_inv_1 and the CLK arcs of the SABL
+gates at tt and ss in the run of 2026-12-20 (build/between/report.txt), errors
+being Liberty less ngspice.
 
 .. list-table:: Worst error between grid points (make between, 2026-12-20)
    :header-rows: 1
@@ -327,10 +328,10 @@ the worst point of each table kind over atr_inv_1 at tt and ss in the run of
      - -3.06%
      - -6.8 ps
    * - fall_transition
-     - tt
-     - 0.988, 0.034
-     - -3.19%
-     - -10.4 ps
+     - ss
+     - 0.988, 0.0034
+     - +4.25%
+     - +3.3 ps, atr_sabl_xor2_1 CLK to Y_N (clear)
    * - rise_power
      - tt
      - 0.988, 0.034
@@ -353,7 +354,9 @@ Where an arc has several side states, the check reads each state's tables
 against its own simulation and the unconditional tables against the worst of
 the states at the same point. Those tables take the worst state at each grid
 point, so between points they can read above every state where the worst
-state changes. This library has no such arc yet. A probe of the kind-models
+state changes. This library has no such static arc yet. The CLK arcs of the
+SABL gates are read the same way, against the worst of their four vectors.
+A probe of the kind-models
 arcs check of `signoff`, on sky130_fd_sc_hd__xor2_1 characterised this way,
 found the unconditional B to X rise transition at ss 7.1% above ngspice at 466.5
 ps and 3.66 fF, a point that the four points of `make between` do not reach.
