@@ -219,6 +219,66 @@ sites wide. The XOR network is drawn by one procedure for both halves. The AND
 network is not symmetric, and its layout is described with its study in
 section 5.6.
 
+3.1.1 XOR network wiring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The middle nodes N1 and N2 of the XOR network used to run on the low and mid
+met1 tracks over the whole cell, so N1 lay beside F and N2 beside S, S_N and
+CLK. Each node now runs on the foot track over one half and on the low track
+over the other, trading tracks on the axis, and F moves to the mid track
+(``sabl::foot mid``). The li1 under-pass of A_N is raised from 2.15 to 2.23
+um to take it further from S_N's cross wire. Devices, sizes and the cell
+width of 21 sites (10.08 um, 33.57 um2) are unchanged.
+
+The table below compares the committed layout with the new one, read with
+``python3 -m atrail.coupling atr_sabl_xor2_1`` and ``python3 -m atrail.ned
+atr_sabl_xor2_1 --corner CORNER`` on 2026-12-20. NED is in percent.
+
+.. list-table:: XOR2 network wiring (fF, %)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - before
+     - after
+   * - N1 / N2 total
+     - 1.648 / 1.584
+     - 1.591 / 1.676
+   * - N1 / N2 to F
+     - 0.624 / 0.092
+     - 0.368 / 0.334
+   * - N1 / N2 to S and S_N
+     - 0.131 / 0.476
+     - 0.081 / 0.109
+   * - N1 / N2 to CLK
+     - 0.006 / 0.151
+     - 0.000 / 0.000
+   * - A / A_N total
+     - 2.249 / 2.488
+     - 2.244 / 2.465
+   * - S / S_N total
+     - 2.160 / 2.201
+     - 2.193 / 2.207
+   * - evaluation NED at tt (E1 to E4 in fJ)
+     - 4.15 (47.21 45.25 46.43 46.16)
+     - 2.34 (47.16 46.06 46.47 46.96)
+   * - precharge NED at tt
+     - 1.36
+     - 1.04
+   * - evaluation / precharge NED at ss
+     - 3.86 / 0.99
+     - 2.24 / 0.70
+
+The goal of 2% at tt is not met. With every capacitance of the new netlist
+replaced by the mean of itself and its mirror image, the evaluation NED falls
+to 0.32%, so what remains is in the wiring and not in the devices. It comes
+from the frame. The cross wires of S and S_N lie one above the other, so S
+sees more of F, CLK and the network below it, and S_N alone sees the A_N
+under-pass above it. The gate then draws about 0.8 fJ more when S stays high
+(E1 and E4) and less in E2, where A_N rises beside S_N while S_N stays high.
+Balancing this needs the two cross wires to trade rows on the axis, as the
+input rails do.
+
 4. Characterisation
 ===================
 

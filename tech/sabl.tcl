@@ -256,7 +256,9 @@ proc sabl::bridge {} {
 # ---------------------------------------------------------------------------
 # foot: one finger a side, the F line and the clock line
 # ---------------------------------------------------------------------------
-proc sabl::foot {} {
+# line names the met1 track of F; a cell may free the foot track for its own
+# network nodes.
+proc sabl::foot {{line foot}} {
     variable width
     variable axis
     variable out_rail
@@ -273,14 +275,14 @@ proc sabl::foot {} {
         sabl::box $side ndiff $out_rail $ndiff_bottom [expr {$foot_f + 0.125}] $ndiff_top
         sabl::gate $side $foot_gate $gate_low 2.24 nfet $ndiff_bottom $ndiff_top
         sabl::cut $side ndiffc $foot_f {*}$ncut
-        sabl::strap $side $foot_f 0.47 1.27
-        sabl::via $side $foot_f $track(foot)
+        sabl::strap $side $foot_f 0.47 [expr {max(1.27, $track($line) + 0.085)}]
+        sabl::via $side $foot_f $track($line)
         sabl::pad $side $foot_gate $row(foot)
         sabl::landing $side 1.20 1.91 2.90
         sabl::via $side 1.20 $track(clock)
     }
     sabl::pin left CLK 1.075 1.91 1.325 2.90
-    sabl::run left $foot_f [expr {$width - $foot_f}] $track(foot)
+    sabl::run left $foot_f [expr {$width - $foot_f}] $track($line)
     sabl::run left 1.20 [expr {$width - 1.20}] $track(clock)
 }
 
@@ -292,8 +294,10 @@ proc sabl::foot {} {
 # The second rail passes under the first's jog on li1, below the bridge tie.
 # Which rail goes second is a cell's choice: the crossing adds about 0.1 fF
 # to VPWR, and a cell gives it to the rail that has less from its risers.
-# Risers are {name side x}, x from that side's edge.
-proc sabl::pair {first second risers} {
+# Risers are {name side x}, x from that side's edge. low is the foot of the
+# li1 under-pass, at most 2.23 so that it stays inside the router stub on the
+# axis; the stub keeps its place below the upper track.
+proc sabl::pair {first second risers {low 2.15}} {
     variable axis
     variable track
     variable crossing
@@ -324,7 +328,6 @@ proc sabl::pair {first second risers} {
     # second rail: vias either side of the jog, li1 between them, each piece
     # wide enough for a router's mcon where it meets a li1 track
     set near [expr {$axis - $crossing}]
-    set low 2.15
     sabl::run left $outer $near $track(upper)
     sabl::run right $outer $near $track(top)
     sabl::via left $near $track(upper)
@@ -333,6 +336,6 @@ proc sabl::pair {first second risers} {
     sabl::landing right $near $low 2.90
     sabl::box left locali [expr {$near - 0.125}] $low [expr {2 * $axis - $near + 0.125}] \
         [expr {$low + 0.17}]
-    sabl::landing left $axis $low [expr {$low + 0.25}]
+    sabl::landing left $axis 2.15 2.40
     return $drawn
 }

@@ -9,8 +9,9 @@ set width [atr::begin atr_sabl_xor2_1 21]
 sabl::setup $width
 
 # one half of the network: MB, MA1, MA2 on the left and MB_N, MA2_N, MA1_N
-# on the right; mid_track and inner_track take the two middle nodes
-proc network_half {side b_pin mid_track inner_track} {
+# on the right. The outer middle node leaves on the foot track, the inner one
+# on the low track.
+proc network_half {side b_pin} {
     set top $sabl::inner
 
     sabl::box $side ndiff $sabl::foot_f $sabl::ndiff_bottom 2.995 $sabl::ndiff_top
@@ -23,10 +24,10 @@ proc network_half {side b_pin mid_track inner_track} {
     }
 
     # middle nodes
-    sabl::box $side locali 1.745 0.66 2.075 1.38
-    sabl::box $side locali 2.705 0.66 3.035 1.38
-    sabl::via $side 1.91 $sabl::track($mid_track)
-    sabl::via $side 2.87 $sabl::track($inner_track)
+    sabl::box $side locali 1.745 0.47 2.075 1.27
+    sabl::box $side locali 2.705 0.66 3.035 1.27
+    sabl::via $side 1.91 $sabl::track(foot)
+    sabl::via $side 2.87 $sabl::track(low)
 
     # network top, tied under the diffusion to the cross device
     sabl::strap $side 2.39 [lindex $sabl::lane 0] 1.27
@@ -37,25 +38,47 @@ proc network_half {side b_pin mid_track inner_track} {
     sabl::pin $side $b_pin 1.555 1.91 1.805 2.90
 }
 
-# frame
+# frame, F on the mid track
 sabl::rail left  Y   A B
 sabl::rail right Y_N B A
 sabl::bridge
-sabl::foot
+sabl::foot mid
 
 # network
-network_half left  B   low mid
-network_half right B_N mid low
-foreach riser [sabl::pair A A_N {{A_N left 2.16} {A left 2.64} {A_N right 2.16} {A right 2.64}}] {
+network_half left  B
+network_half right B_N
+# A_N passes under A just above S_N's cross wire. Raise it as far as the
+# axis stub allows, since only S_N sees A_N rise there.
+set risers {{A_N left 2.16} {A left 2.64} {A_N right 2.16} {A right 2.64}}
+foreach riser [sabl::pair A A_N $risers 2.23] {
     lassign $riser name side x high
     if {$side eq "left"} {
         sabl::pin left $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] $high
     }
 }
 
-# middle nodes cross; each line reaches over both network tops alike
-sabl::run left 1.91 [expr {$width - 2.245}] $sabl::track(low)
-sabl::run left 2.245 [expr {$width - 1.91}] $sabl::track(mid)
+# middle nodes trade tracks at the axis
+# N1 leaves the left half on the foot track and enters the right on the low
+# track, N2 the other way round, so each node lies beside VGND over one half
+# and beside F over the other. N1 jogs in met1 on the axis and N2 passes
+# under it on li1, below the bridge diffusion.
+set axis $sabl::axis
+set foot $sabl::track(foot)
+set low $sabl::track(low)
+set under 0.40
+
+sabl::run left 1.91 $axis $foot
+sabl::run right 2.87 $axis $low
+sabl::box left metal1 [expr {$axis - 0.07}] [expr {$foot - 0.07}] \
+    [expr {$axis + 0.07}] [expr {$low + 0.07}]
+
+sabl::run left 2.87 [expr {$axis - $under}] $low
+sabl::run right 1.91 [expr {$axis - $under}] $foot
+sabl::via left [expr {$axis - $under}] $low
+sabl::via right [expr {$axis - $under}] $foot
+sabl::strap left [expr {$axis - $under}] [expr {$foot - 0.085}] [expr {$low + 0.085}]
+sabl::box left locali [expr {$axis - $under - 0.085}] [expr {$foot - 0.085}] \
+    [expr {$axis + $under + 0.085}] [expr {$foot + 0.085}]
 
 sabl::label {A input A_N input B input B_N input CLK input Y output Y_N output}
 atr::rails
