@@ -252,7 +252,7 @@ atr_sabl_xor2_1 --corner CORNER`` on 2026-12-20. NED is in percent.
      - 0.081 / 0.109
    * - N1 / N2 to CLK
      - 0.006 / 0.151
-     - 0.000 / 0.000
+     - 0.004 / 0.004
    * - A / A_N total
      - 2.249 / 2.488
      - 2.244 / 2.465
