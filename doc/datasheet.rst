@@ -842,9 +842,10 @@ upstream SABL drivers, its limits and its faults, is on the pending list.
 
 The library is signed off by `signoff run signoff/atr.toml`, which CI runs whole
 after rebuilding every view. The run of 2026-12-20 on a clean clone ended SIGNOFF
-OPEN: drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec,
-rebuilt and faults passed for the three cells, and the routed check is open
-because no block is routed yet.
+OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, spec, rebuilt and
+faults passed for the five cells. The arcs check passed every item but the four
+holds of section 4.2 (design review S1), which stand in the pending list, and
+the routed check is open because no block is routed yet.
 
 The tap has no logic, so its stated bench stands in for the logic and arcs
 checks. The bench (`python3 -m atrail.ties atr_tap_1`) extracts the built GDS of
