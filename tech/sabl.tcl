@@ -41,6 +41,10 @@ namespace eval sabl {
         foot {2.08 2.25}
     }
 
+    # ends of the sense wires' rail-drawn pieces, from the axis
+    variable own_end        0.635
+    variable far_start      0.955
+
     # li1 lane under the n diffusion
     variable lane           {0.255 0.425}
 
@@ -152,9 +156,10 @@ proc sabl::label {names} {
 # ---------------------------------------------------------------------------
 # one rail: precharge, cross-coupled pair, output inverter and its pin
 # ---------------------------------------------------------------------------
-# wire_row carries this rail's sense node to the far gate column; pad_row
-# takes the other rail's wire on this rail's own cross gate.
-proc sabl::rail {side output wire_row pad_row} {
+# The sense wire runs on row A over this rail's own half and on row B over the
+# other, where it lands on the far cross gate. sabl::swap joins the two
+# pieces at the axis. This rail's own cross gate takes the other wire on row B.
+proc sabl::rail {side output} {
     variable axis
     variable gap
     variable out_y
@@ -174,6 +179,8 @@ proc sabl::rail {side output wire_row pad_row} {
     variable row
     variable lane
     variable track
+    variable own_end
+    variable far_start
 
     set centre    [expr {$axis - $gap}]
     set sense     [expr {$centre - 1.06}]
@@ -228,17 +235,60 @@ proc sabl::rail {side output wire_row pad_row} {
     # cross gate, shared by the n and p device
     sabl::gate $side $cross $gate_low $gate_high \
         nfet $ndiff_bottom $ndiff_top pfet $pdiff_small $pdiff_top
-    sabl::pad $side $cross_cut $row($pad_row) [expr {$cross - 0.075}] [expr {$cross_cut + 0.135}]
-    sabl::box $side locali [expr {$cross_cut - 0.165}] [lindex $row($pad_row) 0] \
-        [expr {$cross_cut + 0.085}] [lindex $row($pad_row) 1]
+    sabl::pad $side $cross_cut $row(B) [expr {$cross - 0.075}] [expr {$cross_cut + 0.135}]
+    sabl::box $side locali [expr {$cross_cut - 0.165}] [lindex $row(B) 0] \
+        [expr {$cross_cut + 0.085}] [lindex $row(B) 1]
 
     # sense node: strap, wire to the far cross gate, met1 to the inverter
     sabl::strap $side $sense [lindex $ncut 0] [expr {[lindex $pcut_small 1] + 0.08}]
     sabl::box $side locali [expr {$sense - 0.165}] [lindex $ncut 0] [expr {$sense + 0.165}] [lindex $ncut 1]
-    lassign $row($wire_row) y1 y2
-    sabl::box $side locali [expr {$sense - 0.085}] $y1 [expr {2 * $axis - $cross_cut + 0.085}] $y2
+    lassign $row(A) y1 y2
+    sabl::box $side locali [expr {$sense - 0.085}] $y1 [expr {$axis - $own_end}] $y2
+    lassign $row(B) y1 y2
+    sabl::box $side locali [expr {$axis + $far_start}] $y1 [expr {2 * $axis - $cross_cut + 0.085}] $y2
     sabl::via $side $sense $track(sense)
     sabl::run $side 0.62 $sense $track(sense)
+}
+
+# ---------------------------------------------------------------------------
+# sense wires: trade rows at the axis
+# ---------------------------------------------------------------------------
+# The wire of the rail on side stays on li1. It drops below row A under the
+# other wire's first mcon, rises to row B on the axis and steps above row B
+# over the second mcon. The other wire hops over it on met1 between the rows,
+# with its mcons as high and as low as F on the mid track and CLK allow.
+# The hop adds F and CLK coupling to one wire only, so the li1 wire's met1
+# sense run goes on towards the axis to match it.
+proc sabl::swap {side} {
+    variable axis
+    variable gap
+    variable row
+    variable track
+    variable own_end
+    variable far_start
+
+    set rise      $axis
+    set hop_own   [expr {$axis - 0.38}]
+    set hop_far   [expr {$axis + 0.70}]
+    set dip_from  [expr {$axis - 0.805}]
+    set stub_end  [expr {$axis - 0.665}]
+    lassign $row(A) a_low a_high
+    lassign $row(B) b_low b_high
+
+    # wire on li1
+    sabl::box $side locali $dip_from 1.285 [expr {$rise + 0.085}] 1.455
+    sabl::box $side locali [expr {$rise - 0.085}] 1.285 [expr {$rise + 0.085}] $b_high
+    sabl::box $side locali [expr {$rise - 0.085}] $b_low [expr {$hop_far - 0.255}] $b_high
+    sabl::box $side locali [expr {$hop_far - 0.425}] 1.875 [expr {$axis + $far_start + 0.17}] 2.045
+    sabl::run $side [expr {$axis - $gap - 1.06}] $stub_end $track(sense)
+
+    # wire over it on met1
+    sabl::box $side locali [expr {$axis - $far_start}] $b_low [expr {$hop_own + 0.085}] $b_high
+    sabl::box $side locali [expr {$hop_own - 0.085}] 1.625 [expr {$hop_own + 0.085}] $b_high
+    sabl::box $side locali [expr {$hop_far - 0.085}] $a_low [expr {$hop_far + 0.085}] 1.705
+    sabl::via $side $hop_own 1.71
+    sabl::via $side $hop_far 1.62
+    sabl::box $side metal1 $hop_own 1.595 $hop_far 1.735
 }
 
 # ---------------------------------------------------------------------------
@@ -295,9 +345,9 @@ proc sabl::foot {{line foot}} {
 # Which rail goes second is a cell's choice: the crossing adds about 0.1 fF
 # to VPWR, and a cell gives it to the rail that has less from its risers.
 # Risers are {name side x}, x from that side's edge. low is the foot of the
-# li1 under-pass, at most 2.23 so that it stays inside the router stub on the
-# axis; the stub keeps its place below the upper track.
-proc sabl::pair {first second risers {low 2.15}} {
+# li1 under-pass. It must stay at or below 2.23, inside the router stub on the
+# axis, and at or above 2.215, clear of the step of the sense wire below it.
+proc sabl::pair {first second risers {low 2.23}} {
     variable axis
     variable track
     variable crossing

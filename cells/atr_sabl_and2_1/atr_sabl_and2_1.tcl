@@ -9,10 +9,10 @@ source [file join $here .. .. tech sabl.tcl]
 if {![info exists spare_fingers]} {set spare_fingers 2}
 if {![info exists keep_mk]}       {set keep_mk       0}
 
-# The left lane runs 0.56 past the first T contact, under MB, so that T
+# The left lane runs 0.57 past the first T contact, under MB, so that T
 # carries the wiring load that MA_N at the far end of its strip puts on T_N;
-# retune it from the extracted T and T_N whenever the network changes.
-if {![info exists lane_reach]}    {set lane_reach    0.56}
+# retune it from the extracted T and T_N whenever the network or frame changes.
+if {![info exists lane_reach]}    {set lane_reach    0.57}
 
 # ---------------------------------------------------------------------------
 # network strips
@@ -156,8 +156,9 @@ proc strip {side items {reach 0}} {
 # ---------------------------------------------------------------------------
 # cell
 # ---------------------------------------------------------------------------
-sabl::rail left  Y   A B
-sabl::rail right Y_N B A
+sabl::rail left  Y
+sabl::rail right Y_N
+sabl::swap right
 sabl::bridge
 sabl::foot
 

@@ -38,19 +38,19 @@ proc network_half {side b_pin} {
     sabl::pin $side $b_pin 1.555 1.91 1.805 2.90
 }
 
-# frame, F on the mid track
-sabl::rail left  Y   A B
-sabl::rail right Y_N B A
+# frame, F on the mid track. S_N keeps to li1 at the swap: with S there
+# instead, the precharge NED at tt was 1.06% against 1.01%.
+sabl::rail left  Y
+sabl::rail right Y_N
+sabl::swap right
 sabl::bridge
 sabl::foot mid
 
 # network
 network_half left  B
 network_half right B_N
-# A_N passes under A just above S_N's cross wire. Raise it as far as the
-# axis stub allows, since only S_N sees A_N rise there.
 set risers {{A_N left 2.16} {A left 2.64} {A_N right 2.16} {A right 2.64}}
-foreach riser [sabl::pair A A_N $risers 2.23] {
+foreach riser [sabl::pair A A_N $risers] {
     lassign $riser name side x high
     if {$side eq "left"} {
         sabl::pin left $name [expr {$x - 0.125}] 1.91 [expr {$x + 0.125}] $high
