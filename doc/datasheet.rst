@@ -215,9 +215,10 @@ direction. The layout draws one rail's half of the frame (precharge,
 cross-coupled pair, output inverter and output pin) with one Magic procedure
 (sabl::rail in tech/sabl.tcl), called twice as mirror images about the cell's
 centre line, which lies on a li1 track, so both gates are an odd number of
-sites wide. The XOR network is drawn by one procedure for both halves. The AND
-network is not symmetric, and its layout and variants are described with
-their study in section 7.
+sites wide. The two sense wires trade rows on that line (section 3.1.2). The
+XOR network is drawn by one procedure for both halves. The AND network is not
+symmetric, and its layout and variants are described with their study in
+section 7.
 
 3.1.1 XOR network wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,8 +277,154 @@ from the frame. The cross wires of S and S_N lie one above the other, so S
 sees more of F, CLK and the network below it, and S_N alone sees the A_N
 under-pass above it. The gate then draws about 0.8 fJ more when S stays high
 (E1 and E4) and less in E2, where A_N rises beside S_N while S_N stays high.
-Balancing this needs the two cross wires to trade rows on the axis, as the
-input rails do.
+Section 3.1.2 makes the two cross wires trade rows on the axis, as the input
+rails do.
+
+3.1.2 Sense wiring
+~~~~~~~~~~~~~~~~~~
+
+Each sense node reaches the far cross gate on a li1 wire. Both wires used to
+run the whole way on one row each, S on row A (1.44 to 1.61 um) and S_N on
+row B (1.78 to 1.95 um). Each wire now runs on row A over its own half and on
+row B over the other half, and both cross gates take the far wire on row B,
+so ``sabl::rail`` draws the same half for both rails with no row arguments.
+The two wires trade rows at the axis in ``sabl::swap``, which both gates call
+with the side whose wire stays on li1.
+
+* The li1 wire (S_N in both gates) drops to 1.285 to 1.455 um under the
+  other wire's first mcon, rises to row B on the axis and steps up to 1.875
+  to 2.045 um over the second mcon.
+* The other wire (S) hops over it on met1 between rows A and B, from 0.38 um
+  before the axis to 0.70 um past it. Its mcons are centred at 1.71 and 1.62
+  um, the highest and lowest that CLK and F on the mid track leave.
+* The hop puts 1.1 um of met1 between F and CLK on S alone, so the met1 sense
+  run of S_N goes on from its sense column to 0.665 um before the axis.
+* The A under-pass of the AND2 is raised from 2.15 to 2.23 um, as in the
+  XOR2, to clear the step of the li1 wire. 2.23 um is now the default of
+  ``sabl::pair``.
+
+Devices, sizes, pins and cell widths are unchanged (XOR2 21 sites, 10.08 um,
+33.57 um2, AND2 23 sites, 11.04 um, 36.76 um2). Each sense node gains about
+0.2 fF, and the mean precharge energy rises by 0.6 to 0.8 fJ at tt. The AND2's
+``lane_reach`` was tuned again by ``python3 -m atrail.variants`` to 0.57 um,
+which matches T and T_N within 0.12%.
+
+Letting S stay on li1 instead gave a lower evaluation NED for the XOR2 at tt
+(0.48%) but raised its precharge NED to 1.06%, and gave the AND2 0.99% and
+2.01%. A shorter stub, ending 0.80 or 0.95 um before the axis, or a wider one
+of 0.21 um raised the XOR2's precharge NED at tt to between 1.09% and 1.37%
+in every run tried.
+
+The table below compares the layout before this change with the new one,
+read on 2026-12-20 with ``python3 -m atrail.coupling CELL``, the neighbour
+totals of S and S_N summed from build/extracted/CELL.spice, and ``python3 -m
+atrail.ned CELL --corner CORNER``. Capacitance is in fF, NED in percent and
+energy in fJ. A neighbour of S is compared with its mirror image for S_N, so
+S to A stands beside S_N to A_N.
+
+.. list-table:: Sense wiring before and after (fF, %, fJ)
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - figure
+     - XOR2 before
+     - XOR2 after
+     - AND2 before
+     - AND2 after
+   * - S / S_N total
+     - 2.193 / 2.207
+     - 2.399 / 2.431
+     - 2.136 / 2.192
+     - 2.322 / 2.364
+   * - S / S_N to CLK
+     - 0.403 / 0.441
+     - 0.537 / 0.485
+     - 0.448 / 0.486
+     - 0.581 / 0.531
+   * - S / S_N to F
+     - 0.304 / 0.269
+     - 0.396 / 0.358
+     - 0.039 / 0.053
+     - 0.036 / 0.055
+   * - S / S_N to M
+     - none
+     - none
+     - 0.185 / 0.183
+     - 0.239 / 0.233
+   * - S to A, S_N to A_N
+     - 0.050 / 0.116
+     - 0.052 / 0.095
+     - 0.039 / 0.056
+     - 0.059 / 0.053
+   * - S to A_N, S_N to A
+     - 0.038 / 0.055
+     - 0.058 / 0.053
+     - 0.059 / 0.141
+     - 0.062 / 0.105
+   * - S / S_N to VPWR and VPB
+     - 0.384 / 0.463
+     - 0.420 / 0.443
+     - 0.385 / 0.464
+     - 0.423 / 0.445
+   * - S / S_N to VGND and VNB
+     - 0.348 / 0.291
+     - 0.315 / 0.333
+     - 0.376 / 0.294
+     - 0.321 / 0.360
+   * - S to T, S_N to T_N
+     - 0.097 / 0.069
+     - 0.092 / 0.098
+     - 0.134 / 0.077
+     - 0.131 / 0.111
+   * - evaluation E1 to E4 at tt
+     - 47.16 46.06 46.47 46.96
+     - 46.67 46.61 46.95 46.62
+     - 45.37 45.27 45.68 44.39
+     - 45.10 45.01 45.30 44.85
+   * - evaluation NED at tt (pair)
+     - 2.34 (4.82)
+     - 0.72 (3.00)
+     - 2.81 (3.13)
+     - 0.97 (1.29)
+   * - precharge NED at tt (pair)
+     - 1.04 (1.05)
+     - 1.01 (1.06)
+     - 2.27 (2.32)
+     - 2.01 (2.05)
+   * - evaluation NED at ss (pair)
+     - 2.24 (5.22)
+     - 0.65 (3.52)
+     - 2.88 (3.29)
+     - 1.01 (1.40)
+   * - precharge NED at ss (pair)
+     - 0.70 (0.73)
+     - 0.68 (0.74)
+     - 2.47 (2.53)
+     - 2.20 (2.28)
+   * - mean precharge energy at tt
+     - 31.25
+     - 32.03
+     - 38.14
+     - 38.71
+   * - CLK to output at tt (ps)
+     - 265 to 290
+     - 269 to 286
+     - 230 to 285
+     - 229 to 287
+
+The goal of 1% at tt is met by the XOR2, and the AND2 falls from 2.81% to
+0.97%. The precharge NED of the XOR2 is set by the A pair and not by the
+sense wires. In every run the two transitions in which A_N rises (E1 and E2)
+draw about 0.31 fJ more in the precharge that follows than the two in which A
+rises, before the change and after it. The AND2's precharge NED of 2.0% at tt
+comes from its network (section 7.5) and is now the larger of its two
+figures. S_N still carries 0.03 fF (XOR2) and 0.04 fF (AND2) more than S,
+mostly towards the supplies.
+
+The gates passed DRC, abutment, LVS, PEX, LEF and original in ``signoff run
+signoff/atr.toml`` after this change. The Liberty and Verilog views, and the
+figures of sections 5.2 to 5.5, are of the layout before it and were not
+rebuilt.
 
 4. Characterisation
 ===================
@@ -803,8 +950,9 @@ AND2, with the spare devices) and the long crossing wire of section 7.2.
 -----------
 
 The nominal NSD and NED of the two gates, from the deck of section 7.1 on the
-committed layouts (``python3 -m atrail.ned CELL --corner CORNER``, 2026-12-20),
-are given below in percent, with the pair NED in parentheses. The schematic
+committed layouts with the sense wiring of section 3.1.2 (``python3 -m
+atrail.ned CELL --corner CORNER``, 2026-12-20), are given below in percent,
+with the pair NED in parentheses. The schematic
 probe of the plan, by comparison, gave 1.3% and 3.9% for a plain AND2 network
 without diffusion, and the dissertation's Table 1 gives an evaluation NSD of
 0.10% and a precharge NSD of 0.43% for its schematic AND2 and 0 for its XOR2.
@@ -819,23 +967,25 @@ without diffusion, and the dissertation's Table 1 gives an evaluation NSD of
      - precharge NSD / NED (pair)
    * - tt
      - atr_sabl_and2_1
-     - 1.06 / 2.81 (3.13)
-     - 0.89 / 2.27 (2.32)
+     - 0.35 / 0.97 (1.29)
+     - 0.78 / 2.01 (2.05)
    * - tt
      - atr_sabl_xor2_1
-     - 1.51 / 4.15 (5.72)
-     - 0.59 / 1.36 (1.42)
+     - 0.30 / 0.72 (3.00)
+     - 0.49 / 1.01 (1.06)
    * - ss
      - atr_sabl_and2_1
-     - 1.06 / 2.88 (3.29)
-     - 1.06 / 2.47 (2.53)
+     - 0.38 / 1.01 (1.40)
+     - 0.94 / 2.20 (2.28)
    * - ss
      - atr_sabl_xor2_1
-     - 1.40 / 3.86 (5.81)
-     - 0.41 / 0.99 (1.10)
+     - 0.25 / 0.65 (3.52)
+     - 0.32 / 0.68 (0.74)
 
-These are nominal figures of a quick deck. The signed-off balance bench, with
-upstream SABL drivers, its limits and its faults, is on the pending list.
+These are nominal figures of a quick deck. The XOR2's pair NED stays near 3%
+while its NED is below 1%, because the energy of a transition still depends
+on the one before it. The signed-off balance bench, with upstream SABL
+drivers, its limits and its faults, is on the pending list.
 
 6. Sign-off and run times
 =========================
@@ -1011,7 +1161,8 @@ the AND2 and A_N in the XOR2.
 The coupling of each input rail, read from build/extracted/CELL.spice with
 ``python3 -m atrail.coupling CELL`` on 2026-12-20, is listed below. VPB is
 held at VDD by the bench and counts with VPWR. The first layout is shown
-with its default network (two spare fingers, MK kept).
+with its default network (two spare fingers, MK kept). The balanced rows
+were read again after the sense wiring change of section 3.1.2.
 
 .. list-table:: Input rail coupling (fF)
    :header-rows: 1
@@ -1054,14 +1205,14 @@ with its default network (two spare fingers, MK kept).
      - 0.021
    * - AND2, balanced, spares2 (default)
      - A
-     - 0.523
+     - 0.525
      - 0.277
      - 0.003
-     - 0.155
-     - 0.392
+     - 0.156
+     - 0.385
    * - 
      - A_N
-     - 0.520
+     - 0.519
      - 0.247
      - 0.003
      - 0.176
@@ -1070,7 +1221,7 @@ with its default network (two spare fingers, MK kept).
      - B
      - 0.022
      - 0.064
-     - 0.007
+     - 0.006
      - 0.050
      - 0.152
    * - 
@@ -1103,36 +1254,39 @@ with its default network (two spare fingers, MK kept).
      - 0.153
    * - XOR2, balanced
      - A
-     - 0.458
-     - 0.178
+     - 0.457
+     - 0.177
      - 0.002
      - 0.128
      - 0.432
    * - 
      - A_N
-     - 0.461
+     - 0.463
      - 0.207
      - 0.014
-     - 0.107
-     - 0.333
+     - 0.108
+     - 0.326
    * - 
      - B, B_N
      - 0.022
      - 0.064
-     - 0.007
+     - 0.009
      - 0.050
      - 0.153
 
 The supply coupling (VPWR and VPB) of the AND2's A pair went from 0.36 and
-0.90 fF to 0.80 and 0.77 fF, and of the XOR2's from 0.22 and 0.77 fF to 0.64
+0.90 fF to 0.80 and 0.77 fF, and of the XOR2's from 0.22 and 0.77 fF to 0.63
 and 0.67 fF. B and B_N now agree in the AND2 as well. The rails still differ
 towards CLK by up to 0.1 fF, because the crossing and the last risers do
 not sit alike beside the clock landings. Neither input couples to Y or Y_N.
 
 The pair capacitances (each net to everything) are given below from the same
-runs. T and T_N are matched by ``lane_reach``. S_N carries more
-than S. The difference grew with the wider centre, from 1.4% to 2.6% in
-the AND2 and from 0.2% to 1.9% in the XOR2, and was not traced further.
+runs. T and T_N are matched by ``lane_reach``. Before the sense wiring
+change, S_N carried 2.6% more than S in the AND2 (2.136 and 2.192 fF) and
+1.9% more in the first balanced XOR2 (2.160 and 2.201 fF), because S_N's
+cross wire lay on the upper row. With the wires trading rows, S_N carries
+1.8% more in the AND2 and 1.3% more in the XOR2, with about 0.2 fF more on
+each node.
 
 .. list-table:: Pair capacitance (fF)
    :header-rows: 1
@@ -1148,16 +1302,16 @@ the AND2 and from 0.2% to 1.9% in the XOR2, and was not traced further.
      - 0.970 / 0.970
    * - AND2, balanced, spares2
      - 0.352 / 0.352
-     - 2.136 / 2.192
-     - 0.971 / 0.971
+     - 2.322 / 2.364
+     - 0.973 / 0.972
    * - XOR2, first layout
      - 0.352 / 0.352
      - 1.998 / 2.001
      - 0.655 / 0.656
    * - XOR2, balanced
-     - 0.352 / 0.352
-     - 2.160 / 2.201
-     - 0.665 / 0.666
+     - 0.353 / 0.353
+     - 2.399 / 2.431
+     - 0.676 / 0.673
 
 7.4 Variants
 ------------
@@ -1165,7 +1319,8 @@ the AND2 and from 0.2% to 1.9% in the XOR2, and was not traced further.
 The variants and their cost on the balanced layout are listed below. Devices
 are counted in the variant's schematic, gate width is the sum over all
 devices of the cell, and the wiring is the extracted capacitance of T and
-T_N to every other net after ``lane_reach`` was tuned to match them.
+T_N to every other net after ``lane_reach`` was tuned to match them. All
+rows are of the layout with the sense wiring of section 3.1.2.
 
 .. list-table:: Network variants (um, um2, fF)
    :header-rows: 1
@@ -1185,8 +1340,8 @@ T_N to every other net after ``lane_reach`` was tuned to match them.
      - 10.60
      - 9.12
      - 30.37
-     - 0.56
-     - 0.647 / 0.646
+     - 0.57
+     - 0.648 / 0.647
    * - stacked
      - 0, 1
      - 17
@@ -1194,15 +1349,15 @@ T_N to every other net after ``lane_reach`` was tuned to match them.
      - 10.08
      - 33.57
      - 0.22
-     - 0.655 / 0.655
+     - 0.654 / 0.656
    * - spares2
      - 2, 0
      - 18
      - 13.20
      - 11.04
      - 36.76
-     - 0.56
-     - 0.971 / 0.971
+     - 0.57
+     - 0.973 / 0.972
    * - default
      - 2, 1
      - 19
@@ -1210,7 +1365,7 @@ T_N to every other net after ``lane_reach`` was tuned to match them.
      - 12.00
      - 39.96
      - 0.22
-     - 0.979 / 0.980
+     - 0.978 / 0.981
    * - spares4
      - 4, 1
      - 19
@@ -1218,7 +1373,7 @@ T_N to every other net after ``lane_reach`` was tuned to match them.
      - 13.92
      - 46.35
      - 0.22
-     - 1.311 / 1.312
+     - 1.310 / 1.313
 
 7.5 Balance
 -----------
@@ -1226,7 +1381,9 @@ T_N to every other net after ``lane_reach`` was tuned to match them.
 The figures of every variant at tt are given below, with NED in percent and
 the pair NED in parentheses (run on 2026-12-20 as ``python3 -m
 atrail.variants plain stacked spares2 default spares4 --uncoupled
---reference -j 4``). The uncoupled runs move every input-to-supply
+--reference -j 4``). This table and the next are of the layout before the
+sense wiring change of section 3.1.2, and the last table of this section is
+of the layout after it. The uncoupled runs move every input-to-supply
 capacitance to ground, as a diagnostic of the network alone.
 
 .. list-table:: Balanced layout at tt
@@ -1337,16 +1494,96 @@ XOR2 (run on 2026-12-20 as ``python3 -m atrail.variants spares2 default
      - 24.7
      - 371 to 425
 
+After the sense wiring change, every variant was run again on 2026-12-20,
+spares2 and default at tt and ss (``python3 -m atrail.variants spares2
+default --corner tt --corner ss -j 3``), spares4 likewise (``python3 -m
+atrail.variants spares4 --corner tt --corner ss -j 2``), and plain and
+stacked at tt (``python3 -m atrail.variants plain stacked -j 2``). The XOR2
+was run with ``python3 -m atrail.ned atr_sabl_xor2_1 --corner CORNER``. The
+figures are given below.
+
+.. list-table:: Sense wiring layout at tt and ss
+   :header-rows: 1
+   :widths: 24 20 20 12 14
+
+   * - run
+     - evaluation NED (pair)
+     - precharge NED (pair)
+     - precharge (fJ)
+     - CLK to output (ps)
+   * - plain, tt
+     - 1.61 (2.05)
+     - 4.59 (4.62)
+     - 28.9
+     - 217 to 260
+   * - stacked, tt
+     - 1.19 (1.71)
+     - 5.05 (5.06)
+     - 29.3
+     - 249 to 263
+   * - spares2, tt
+     - 0.97 (1.29)
+     - 2.01 (2.05)
+     - 38.7
+     - 229 to 287
+   * - default, tt
+     - 1.02 (1.42)
+     - 2.09 (2.13)
+     - 39.0
+     - 267 to 288
+   * - spares4, tt
+     - 1.73 (2.12)
+     - 1.20 (1.31)
+     - 48.6
+     - 278 to 306
+   * - atr_sabl_xor2_1, tt
+     - 0.72 (3.00)
+     - 1.01 (1.06)
+     - 32.0
+     - 269 to 286
+   * - spares2, ss
+     - 1.01 (1.40)
+     - 2.20 (2.28)
+     - 30.4
+     - 316 to 408
+   * - default, ss
+     - 1.26 (1.86)
+     - 2.39 (2.45)
+     - 30.6
+     - 377 to 409
+   * - spares4, ss
+     - 1.94 (2.54)
+     - 1.47 (1.69)
+     - 37.6
+     - 390 to 431
+   * - atr_sabl_xor2_1, ss
+     - 0.65 (3.52)
+     - 0.68 (0.74)
+     - 25.4
+     - 383 to 419
+
+The evaluation NED of every variant fell by 1.5 to 2.1 points at tt, and
+that of spares2 and default fell below 1.3% at both corners, so their
+precharge NED now decides. Their precharge energies spread much as before,
+with the lowest energy after T2 and T4. Spares4 keeps the lowest precharge
+NED, and its evaluation NED is now the larger of its two figures.
+
 7.6 Choice of default
 ---------------------
 
 Each variant is judged by the larger of its evaluation and precharge NED,
-taken over tt and ss, as listed below. The default network scores 2.77% and
-spares2 2.88%. The two lie within 0.3 points, so the smaller cell is taken,
-and spares2 becomes the default (``spare_fingers`` 2, ``keep_mk`` 0,
-``lane_reach`` 0.56). It needs 3.2 um2 less area than the default network,
-and its CLK-to-output delay starts 38 ps earlier at tt and 61 ps earlier at
-ss. Plain, stacked and spares4 are out at tt alone.
+taken over tt and ss, and within 0.3 points of the lowest score the smaller
+cell is taken. On the layout before the sense wiring change, the default
+network scored 2.77% and spares2 2.88%, so spares2 became the default
+(``spare_fingers`` 2, ``keep_mk`` 0). It needs 3.2 um2 less area than the
+default network, and its CLK-to-output delay starts 38 ps earlier at tt and
+61 ps earlier at ss.
+
+The scores after the change are listed below. Spares4 now scores lowest,
+1.94%, and spares2 follows at 2.20%, 0.27 points above it, so spares2 stays
+the default as the smaller cell by 9.6 um2, with ``lane_reach`` retuned to
+0.57. The margin to the 0.3 point limit is only 0.03 points. The default network
+(2.39%) and plain and stacked (out at tt alone) are behind.
 
 .. list-table:: Worst NED over tt and ss (%)
    :header-rows: 1
@@ -1358,29 +1595,29 @@ ss. Plain, stacked and spares4 are out at tt alone.
      - worst
      - area (um2)
    * - plain
-     - 4.99
+     - 4.59
      - not run
-     - at least 4.99
+     - at least 4.59
      - 30.37
    * - stacked
-     - 5.45
+     - 5.05
      - not run
-     - at least 5.45
+     - at least 5.05
      - 33.57
    * - spares2
-     - 2.81
-     - 2.88
-     - 2.88
+     - 2.01
+     - 2.20
+     - 2.20
      - 36.76
    * - default
-     - 2.58
-     - 2.77
-     - 2.77
+     - 2.09
+     - 2.39
+     - 2.39
      - 39.96
    * - spares4
-     - 3.23
-     - not run
-     - at least 3.23
+     - 1.73
+     - 1.94
+     - 1.94
      - 46.35
 
 The schematic cells/atr_sabl_and2_1/atr_sabl_and2_1.sch no longer holds MK,
