@@ -422,9 +422,8 @@ figures. S_N still carries 0.03 fF (XOR2) and 0.04 fF (AND2) more than S,
 mostly towards the supplies.
 
 The gates passed DRC, abutment, LVS, PEX, LEF and original in ``signoff run
-signoff/atr.toml`` after this change. The Liberty and Verilog views, and the
-figures of sections 5.2 to 5.5, are of the layout before it and were not
-rebuilt.
+signoff/atr.toml`` after this change, and the views and the figures of
+section 5 were rebuilt from it.
 
 4. Characterisation
 ===================
@@ -537,8 +536,8 @@ being Liberty less ngspice.
    * - fall_transition
      - ss
      - 0.988, 0.0034
-     - +4.25%
-     - +3.3 ps, atr_sabl_xor2_1 CLK to Y_N (clear)
+     - +4.33%
+     - +3.4 ps, atr_sabl_xor2_1 CLK to Y (clear)
    * - rise_power
      - tt
      - 0.988, 0.034
@@ -830,67 +829,67 @@ precharge (rise_power plus fall_power) plus C VDD^2 of the load.
    * - tt
      - atr_sabl_and2_1 Y
      - 10.10
-     - 119.2
-     - 269.5
-     - 405.2
-     - 267.6
-     - 87.53
+     - 119.4
+     - 273.5
+     - 409.8
+     - 272.2
+     - 88.20
    * - tt
      - atr_sabl_and2_1 Y_N
      - 10.10
-     - 119.1
-     - 274.4
-     - 412.0
-     - 274.1
-     - 88.44
+     - 119.5
+     - 273.0
+     - 412.6
+     - 272.7
+     - 88.49
    * - tt
      - atr_sabl_xor2_1 Y
      - 10.10
-     - 116.9
-     - 259.9
-     - 383.6
-     - 251.4
-     - 84.13
+     - 117.2
+     - 267.5
+     - 388.2
+     - 255.9
+     - 84.87
    * - tt
      - atr_sabl_xor2_1 Y_N
      - 10.10
-     - 117.1
-     - 264.8
+     - 117.3
+     - 266.3
      - 387.7
-     - 257.1
-     - 84.84
+     - 255.2
+     - 84.83
    * - ss
      - atr_sabl_and2_1 Y
      - 9.94
-     - 168.9
-     - 438.9
-     - 586.0
-     - 416.5
-     - 68.55
+     - 169.2
+     - 446.1
+     - 593.0
+     - 424.4
+     - 69.10
    * - ss
      - atr_sabl_and2_1 Y_N
      - 9.94
-     - 168.2
-     - 448.3
-     - 596.7
-     - 429.1
-     - 69.32
+     - 169.3
+     - 445.0
+     - 598.1
+     - 425.7
+     - 69.38
    * - ss
      - atr_sabl_xor2_1 Y
      - 9.94
-     - 164.5
-     - 423.7
-     - 556.5
-     - 393.2
-     - 66.13
+     - 164.4
+     - 437.5
+     - 563.2
+     - 400.5
+     - 66.75
    * - ss
      - atr_sabl_xor2_1 Y_N
      - 9.94
-     - 165.0
-     - 433.3
-     - 562.4
-     - 403.1
-     - 66.69
+     - 164.6
+     - 435.3
+     - 562.6
+     - 399.3
+     - 66.70
 
 The data-to-output delay is close to the CLK-to-output delay, because in both
 cases the sense pair resolves from a discharging top through the same stack.
@@ -920,28 +919,28 @@ the output has risen.
      - capacitance A pair, B pair, CLK (fF)
    * - tt
      - and2
-     - -12.0 / 8.3
-     - 199.2 / 195.1
-     - 193.8 / 525.5
-     - 4.25, 1.17, 5.65
+     - -8.5 / 8.5
+     - 197.0 / 198.2
+     - 192.8 / 530.7
+     - 4.23, 1.17, 5.70
    * - tt
      - xor2
-     - 3.9 / 8.5
-     - 192.8 / 190.6
-     - 184.4 / 514.3
-     - 3.50, 1.18, 5.48
+     - -2.2 / 7.1
+     - 194.8 / 192.5
+     - 188.2 / 523.2
+     - 3.48, 1.18, 5.53
    * - ss
      - and2
-     - -37.1 / -3.2
-     - 329.0 / 307.1
-     - 329.0 / 701.0
-     - 4.25, 1.15, 5.57
+     - -31.7 / -2.7
+     - 324.2 / 313.5
+     - 326.7 / 710.4
+     - 4.22, 1.15, 5.61
    * - ss
      - xor2
-     - 32.2 / -3.4
-     - 312.2 / 303.9
-     - 313.1 / 683.2
-     - 3.49, 1.16, 5.39
+     - -19.0 / -5.6
+     - 316.3 / 306.8
+     - 319.2 / 696.3
+     - 3.47, 1.16, 5.44
 
 The A pair carries the larger gate load (1.95 um of gate on each rail of the
 AND2, with the spare devices) and the long crossing wire of section 7.2.

@@ -244,7 +244,8 @@ signoff's arcs check on the first SABL cells.
      - signoff's hold check of the ff form stores 0 on Y_N of
        atr_sabl_and2_1 from the spacer and raises A_N (or B_N) after CLK. A
        SABL gate evaluates such a rail, as R1 requires, so Y_N rises at any
-       hold up to the end of evaluation (at tt it still failed at 203 ps).
+       hold up to the end of evaluation (at tt it still failed at 206 ps,
+       5% past the 197 ps hold).
      - low
      - None in the cell, which works as intended. The Liberty keeps the hold
        from a valid pair, which the gate does meet. The two items stand in the

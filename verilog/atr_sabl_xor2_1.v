@@ -34,33 +34,33 @@ module atr_sabl_xor2_1 (
         // arcs and cell_fall over the clear arcs of each output, at the
         // middle entry of each table, index_1[(n - 1) / 2] (clock transition)
         // and index_2[(n - 1) / 2] (output load), rounded down when n is even
-        (CLK => Y)   = (0.225, 0.356);  // 0.1225 ns, 0.005 pF
-        (CLK => Y_N) = (0.230, 0.360);  // 0.1225 ns, 0.005 pF
+        (CLK => Y)   = (0.232, 0.361);  // 0.1225 ns, 0.005 pF
+        (CLK => Y_N) = (0.231, 0.360);  // 0.1225 ns, 0.005 pF
         // no paths from the data rails: the Liberty has no data-to-output arc
 
         // limits in ns: the greatest entry of setup_rising and hold_rising,
         // rise_constraint for a rising rail and fall_constraint for a falling one
         // $setup and $hold take no negative limit, so those are written as 0
-        $setup(posedge A, posedge CLK,   0.004);
-        $setup(negedge A, posedge CLK,   0.000);  // -0.0015 ns in the Liberty
-        $hold(posedge CLK, posedge A,    0.190);
-        $hold(posedge CLK, negedge A,    0.193);
-        $setup(posedge A_N, posedge CLK, 0.000);  // -0.0015 ns in the Liberty
-        $setup(negedge A_N, posedge CLK, 0.004);
-        $hold(posedge CLK, posedge A_N,  0.193);
-        $hold(posedge CLK, negedge A_N,  0.190);
-        $setup(posedge B, posedge CLK,   0.009);
-        $setup(negedge B, posedge CLK,   0.008);
-        $hold(posedge CLK, posedge B,    0.191);
-        $hold(posedge CLK, negedge B,    0.189);
-        $setup(posedge B_N, posedge CLK, 0.008);
-        $setup(negedge B_N, posedge CLK, 0.009);
-        $hold(posedge CLK, posedge B_N,  0.189);
-        $hold(posedge CLK, negedge B_N,  0.191);
+        $setup(posedge A, posedge CLK,   0.000);  // -0.0022 ns in the Liberty
+        $setup(negedge A, posedge CLK,   0.000);  // -0.0046 ns in the Liberty
+        $hold(posedge CLK, posedge A,    0.195);
+        $hold(posedge CLK, negedge A,    0.194);
+        $setup(posedge A_N, posedge CLK, 0.000);  // -0.0046 ns in the Liberty
+        $setup(negedge A_N, posedge CLK, 0.000);  // -0.0022 ns in the Liberty
+        $hold(posedge CLK, posedge A_N,  0.194);
+        $hold(posedge CLK, negedge A_N,  0.195);
+        $setup(posedge B, posedge CLK,   0.007);
+        $setup(negedge B, posedge CLK,   0.007);
+        $hold(posedge CLK, posedge B,    0.193);
+        $hold(posedge CLK, negedge B,    0.192);
+        $setup(posedge B_N, posedge CLK, 0.007);
+        $setup(negedge B_N, posedge CLK, 0.007);
+        $hold(posedge CLK, posedge B_N,  0.192);
+        $hold(posedge CLK, negedge B_N,  0.193);
 
         // min_pulse_width_high and min_pulse_width_low in ns
-        $width(posedge CLK, 0.184);
-        $width(negedge CLK, 0.514);
+        $width(posedge CLK, 0.188);
+        $width(negedge CLK, 0.523);
     endspecify
 endmodule
 `endcelldefine
