@@ -62,7 +62,7 @@ def library_file(folder: Path, rise_delay=lambda slew, load: 1e-10 + 1e4 * load)
 
 def data_report(folder: Path, delay=lambda slew, load: 0.15 + 5.0 * load, rows=None) -> Path:
     path = folder / "data.txt"
-    lines = ["# made by hand for the test"]
+    lines = ["# written for the test"]
     for output in ("Y", "Y_N"):
         for slew in clocked.DATA_SLEWS:
             for load in clocked.DATA_LOADS:
@@ -73,7 +73,7 @@ def data_report(folder: Path, delay=lambda slew, load: 0.15 + 5.0 * load, rows=N
 
 
 # ---------------------------------------------------------------------------
-# fan-out of four, by hand
+# fan-out of four against a worked sum
 # ---------------------------------------------------------------------------
 def test_hand_worked_fanout(tmp_path):
     rows = summary.clocked_rows(libread.read(library_file(tmp_path)), [AND.name],
