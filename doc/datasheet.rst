@@ -598,8 +598,9 @@ transition by more than 0.3% and no energy by more than 0.5% against the
 1e-6 of the static decks, and halved their time.
 
 The constraints and pulse widths are scalars, found by bisection with 50 ps
-transitions on CLK and on the data and a 5 fF load on each output, the point
-at which signoff checks a scalar. A setup or hold search flips one input pair
+transitions on CLK and on the data and a 5 fF load on each output. signoff's
+arcs check simulated the scalars at the same 50 ps transitions in this
+release. A setup or hold search flips one input pair
 (both rails switch together, so the inputs stay legal) at a time measured
 between half-swing points, before the CLK edge for setup and after it for
 hold. A run works when the rail that should rise ends above 90% of VDD, the
@@ -627,8 +628,9 @@ data transitions and three loads of the grid (every other index), the worst
 over the vectors that raise each output, and written beside the Liberty as
 lib/atr__CORNER.data_to_output.txt, because the ff form has no place for it.
 tests/test_clocked.py measures one point again in a deck of its own, with the
-data 300 ps after CLK, and holds the two within 3% (they agreed within
-0.01%). Measured from CLK instead, that delay reads 300 ps longer.
+data 300 ps after CLK, and holds the two within 3%. Measured from CLK
+instead, that delay reads 300 ps longer, and the planted fault
+data_delay_from_clock shows that the test catches a deck that does so.
 
 Leakage is given in nine states: the spacer in precharge and each vector in
 precharge and in evaluation. With CLK high the sense latch also has
@@ -1008,58 +1010,64 @@ for one whose ntap was strapped to VGND. The planted faults tap_no_ties and
 tap_ntap_to_vgnd show that each row catches such a tap. The check reads
 connectivity only, so the size of a tap and its resistance are not judged.
 
-The stage times below were printed by `make check` in two runs of 2026-12-20 on
-this machine: CI on a clean clone with an empty HOME on eight cores, and the
-same clone run again under `taskset -c 0,1`, which gives the flow two cores. The
-budgets are those of the plan for two cores.
+The stage times below were printed by `make check` in two CI runs of
+2026-12-20 on this machine, each on a clean clone of commit 130e3e6 with an
+empty HOME. The two ran side by side, one under `taskset -c 0-5` (six cores)
+and one under `taskset -c 6,7` (two cores), so each shared the memory of the
+machine with the other. The budgets are those of the plan for two cores.
 
 .. list-table:: Stage times of make check (s)
    :header-rows: 1
    :widths: 28 18 18 36
 
    * - stage
-     - 8 cores
+     - 6 cores
      - 2 cores
      - budget (2 cores)
    * - install (.ci/run)
+     - 17
      - 16
-     - not run
      - 180
-   * - netlist, layout, extract (3 cells)
-     - 5.0
+   * - netlist, layout, extract (5 cells)
+     - 7.3
      - 8.4
      - 120 (11 cells)
    * - characterise (tt, ss)
-     - 5.9
-     - 7.1
+     - 190.1
+     - 567.0
      - 600
    * - verilog
      - 0.2
-     - 0.4
+     - 0.2
      - (in characterise)
    * - between
-     - 0.8
-     - 1.1
+     - 6.9
+     - 14.3
      - none set
    * - pytest
-     - 129.3
-     - 292.0
+     - 199.4
+     - 304.2
      - 120
    * - signoff run, with faults
-     - 67.4
-     - 83.4
-     - 1200, now replaced by the measured 83.4
+     - 95.0
+     - 99.0
+     - 1200, replaced by the measured 83.4 of the first release
    * - whole CI run
-     - 228
-     - not run (make check alone, 397)
+     - 520
+     - 1013
      - 3600
 
-pytest exceeds its two-core line by 172 s. Most of it is the comparison of 30
-Monte Carlo runs of the whole kit library against the trimmed include, at about
-5 s of model loading a run, and the 1000-device mismatch comparison. The seven
-by seven grid doubled the inverter's characterisation in the tests, and the
-fan-out-of-four bench and the tap's Magic runs added the rest. The whole check
-stays far inside the 60 minutes that CI allows.
+The SABL gates take almost all of the characterisation, because the static
+cells took 7.1 s on two cores in the first release. Each corner runs eight
+grid decks and 64 constraint and pulse-width searches of 15 transients each
+for the two gates, and the clocked decks run at reltol 1e-5 for this reason
+(section 4.2). pytest exceeds its two-core line by 184 s. Most of it is the comparison
+of 30 Monte Carlo runs of the whole kit library against the trimmed include,
+at about 5 s of model loading a run, the 1000-device mismatch comparison, and
+now the second simulations of the SABL gates (tests/test_clocked.py, about
+20 s) and the NED deck's tests (about 16 s). The signoff run grew past the
+83.4 s of the first release with the SABL gates' arcs and a fourth fault. The
+whole check stays far inside the 60 minutes that CI allows.
 
 7. SABL AND2 pull-down network
 ==============================
