@@ -52,8 +52,8 @@ class Variant:
 VARIANTS = (
     Variant("plain", 0, 0, "fully connected, plain"),
     Variant("stacked", 0, 1, "stacked B_N leg only"),
-    Variant("spares2", 2, 0, "spares of 2 fingers only"),
-    Variant("default", 2, 1, "spares of 2 fingers and stacked leg (default)"),
+    Variant("spares2", 2, 0, "spares of 2 fingers only (the committed default)"),
+    Variant("default", 2, 1, "spares of 2 fingers and stacked leg (the first default)"),
     Variant("spares4", 4, 1, "spares of 4 fingers and stacked leg"),
     Variant("spares1", 1, 1, "spares of 1 finger and stacked leg"),
     Variant("spares3", 3, 1, "spares of 3 fingers and stacked leg"),
