@@ -248,6 +248,26 @@ def arc_deck(cell: cells.Cell, side: Side, corner: corners.Corner, path: Path,
     return "\n".join(lines) + "\n"
 
 
+def state_instance(cell: cells.Cell, index: int, state: dict, nodes: list[str], vdd: float,
+                   level=None) -> list[str]:
+    """One instance with a supply and input sources of its own, its nodes named s{index}_.
+
+    `level` gives each input's source from its pin and state; by default a
+    DC level at the rail.
+    """
+    level = level or (lambda pin, value: f"{vdd * value:g}")
+    renamed = [f"s{index}_{name}" if name != "0" else name for name in nodes]
+    lines = [f"vsupply{index} s{index}_vpwr 0 {vdd:g}"]
+    lines += [f"vin{index}_{pin.lower()} s{index}_{node(pin)} 0 {level(pin, value)}"
+              for pin, value in state.items()]
+    return lines + [f"xcell{index} {' '.join(renamed)} {cell.name}"]
+
+
+def state_sources(index: int, state: dict) -> list[str]:
+    """The supply and the high inputs of one state's instance, which all sit at VDD."""
+    return [f"vsupply{index}"] + [f"vin{index}_{pin.lower()}" for pin, value in state.items() if value]
+
+
 def leakage_deck(cell: cells.Cell, states: list[dict], corner: corners.Corner, path: Path) -> str:
     """Every input state as an instance of its own, each with its own sources."""
     vdd = corner.vdd
@@ -259,14 +279,8 @@ def leakage_deck(cell: cells.Cell, states: list[dict], corner: corners.Corner, p
     lines.append(".option gmin=1e-15")
     prints = []
     for index, state in enumerate(states):
-        renamed = [f"s{index}_{name}" if name != "0" else name for name in nodes]
-        lines.append(f"vsupply{index} s{index}_vpwr 0 {vdd:g}")
-        lines += [f"vin{index}_{pin.lower()} s{index}_{node(pin)} 0 {vdd * value:g}"
-                  for pin, value in state.items()]
-        lines.append(f"xcell{index} {' '.join(renamed)} {cell.name}")
-        sources = [(f"vsupply{index}", vdd)] + [(f"vin{index}_{pin.lower()}", vdd * value)
-                                                for pin, value in state.items() if value]
-        power = " ".join(f"- {volts:g} * i({name})" for name, volts in sources)
+        lines += state_instance(cell, index, state, nodes, vdd)
+        power = " ".join(f"- {vdd:g} * i({name})" for name in state_sources(index, state))
         prints += [f"let leakage{index} = {power}", f'echo "@ leakage{index} $&leakage{index}"']
     lines += [".control", "op", *prints, ".endc", ".end"]
     return "\n".join(lines) + "\n"

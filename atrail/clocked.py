@@ -18,7 +18,7 @@ from pathlib import Path
 
 from . import cells, corners, liberty, spice
 from .characterise import (LOADS, RAMP_PER_SLEW, SETTLED, SIMULATOR, SLEWS, CharacteriseError,
-                           leakage, node, port_nodes)
+                           leakage, node, port_nodes, state_instance, state_sources)
 from .characterise import preamble as static_preamble
 
 # timing of the decks, in s
@@ -183,6 +183,42 @@ def composed(name: str, values: list[float]) -> str:
     return f"compose {name} values " + " ".join(f"{value:.6g}" for value in values + [values[-1]])
 
 
+def grid_control(corner: corners.Corner, slews, loads, windows: list[float], timing: list[str],
+                 measures: list[str], record: tuple[str, ...]) -> list[str]:
+    """A .control block that runs the deck at every grid point and echoes its record.
+
+    `timing` sets rise, fall, finish and tmax from ramp and window; each
+    point's window is its entry of `windows` plus its ramp.
+    """
+    return [".control", *levels(corner),
+            composed("ramps", [slew * RAMP_PER_SLEW for slew in slews]),
+            composed("loads", list(loads)),
+            composed("windows", windows),
+            "let i = 0",
+            f"while i < {len(slews)}",
+            "  let j = 0",
+            f"  while j < {len(loads)}",
+            "    let ramp = ramps[i]",
+            "    let loading = loads[j]",
+            "    let window = windows[j] + ramp",
+            "    let tstep = ramp / 50",
+            *(f"    {line}" for line in timing),
+            "    alterparam ramp = $&ramp",
+            "    alterparam load = $&loading",
+            "    alterparam window = $&window",
+            "    reset",
+            "    let end = finish + tstep",
+            "    tran $&tstep $&end 0 $&tmax",
+            *(f"    {line}" for line in measures),
+            '    echo "@ point $&i $&j ' + " ".join(f"$&{name}" for name in record) + '"',
+            "    destroy all",
+            "    let j = j + 1",
+            "  end",
+            "  let i = i + 1",
+            "end",
+            ".endc", ".end"]
+
+
 def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner, path: Path,
                slews=None, loads=None) -> str:
     """Rising_edge and clear arcs of one output in one vector, over a grid.
@@ -200,54 +236,33 @@ def clock_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corne
     lines += sources(cell, corner, clock, {pin: f"{vdd * value:g}" for pin, value in state.items()})
     lines += instance(cell, corner, path, {name: ("{load}" if name == output else f"{LOADS[0]:g}")
                                            for name in cell.outputs})
-    lines += [".control", *levels(corner),
-              composed("ramps", [slew * RAMP_PER_SLEW for slew in slews]),
-              composed("loads", list(loads)),
-              composed("windows", [PHASE + PHASE_RESISTANCE * load for load in loads]),
-              "let i = 0",
-              f"while i < {len(slews)}",
-              "  let j = 0",
-              f"  while j < {len(loads)}",
-              "    let ramp = ramps[i]",
-              "    let loading = loads[j]",
-              "    let window = windows[j] + ramp",
-              f"    let rise = {PRECHARGE:g}",
-              "    let fall = rise + ramp + window",
-              "    let finish = fall + ramp + window",
-              "    let tstep = ramp / 50",
-              "    let tmax = ramp / 10",
-              "    alterparam ramp = $&ramp",
-              "    alterparam load = $&loading",
-              "    alterparam window = $&window",
-              "    reset",
-              "    let end = finish + tstep",
-              "    tran $&tstep $&end 0 $&tmax",
-              f"    meas tran rdelay trig v({node(cell.clock)}) val=$&half td=$&rise rise=1"
-              f" targ {out} val=$&half td=$&rise rise=1",
-              f"    meas tran rbegin when {out}=$&lower td=$&rise rise=1",
-              f"    meas tran rfinish when {out}=$&upper td=$&rise rise=1",
-              f"    meas tran rlevel find {out} at=$&fall",
-              "    meas tran rsupply integ i(vsupply) from=$&rise to=$&fall",
-              "    meas tran rstanding find i(vsupply) at=$&fall",
-              f"    meas tran fdelay trig v({node(cell.clock)}) val=$&half td=$&fall fall=1"
-              f" targ {out} val=$&half td=$&fall fall=1",
-              f"    meas tran fbegin when {out}=$&upper td=$&fall fall=1",
-              f"    meas tran ffinish when {out}=$&lower td=$&fall fall=1",
-              f"    meas tran flevel find {out} at=$&finish",
-              "    meas tran fsupply integ i(vsupply) from=$&fall to=$&finish",
-              "    meas tran fstanding find i(vsupply) at=$&finish",
-              f"    meas tran other max {rest} from=$&rise to=$&finish",
-              "    let rslew = rfinish - rbegin",
-              "    let fslew = ffinish - fbegin",
-              "    let renergy = -vdd * (rsupply - rstanding * (fall - rise)) - loading * vdd * vdd",
-              "    let fenergy = -vdd * (fsupply - fstanding * (finish - fall))",
-              '    echo "@ point $&i $&j ' + " ".join(f"$&{name}" for name in RECORD) + '"',
-              "    destroy all",
-              "    let j = j + 1",
-              "  end",
-              "  let i = i + 1",
-              "end",
-              ".endc", ".end"]
+    timing = [f"let rise = {PRECHARGE:g}",
+              "let fall = rise + ramp + window",
+              "let finish = fall + ramp + window",
+              "let tmax = ramp / 10"]
+    measures = [
+        f"meas tran rdelay trig v({node(cell.clock)}) val=$&half td=$&rise rise=1"
+        f" targ {out} val=$&half td=$&rise rise=1",
+        f"meas tran rbegin when {out}=$&lower td=$&rise rise=1",
+        f"meas tran rfinish when {out}=$&upper td=$&rise rise=1",
+        f"meas tran rlevel find {out} at=$&fall",
+        "meas tran rsupply integ i(vsupply) from=$&rise to=$&fall",
+        "meas tran rstanding find i(vsupply) at=$&fall",
+        f"meas tran fdelay trig v({node(cell.clock)}) val=$&half td=$&fall fall=1"
+        f" targ {out} val=$&half td=$&fall fall=1",
+        f"meas tran fbegin when {out}=$&upper td=$&fall fall=1",
+        f"meas tran ffinish when {out}=$&lower td=$&fall fall=1",
+        f"meas tran flevel find {out} at=$&finish",
+        "meas tran fsupply integ i(vsupply) from=$&fall to=$&finish",
+        "meas tran fstanding find i(vsupply) at=$&finish",
+        f"meas tran other max {rest} from=$&rise to=$&finish",
+        "let rslew = rfinish - rbegin",
+        "let fslew = ffinish - fbegin",
+        "let renergy = -vdd * (rsupply - rstanding * (fall - rise)) - loading * vdd * vdd",
+        "let fenergy = -vdd * (fsupply - fstanding * (finish - fall))",
+    ]
+    lines += grid_control(corner, slews, loads, [PHASE + PHASE_RESISTANCE * load for load in loads],
+                          timing, measures, RECORD)
     return "\n".join(lines) + "\n"
 
 
@@ -265,13 +280,10 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
     clock_ramp = CONSTRAINT_SLEW * RAMP_PER_SLEW
     out, rest = f"v({node(output)})", f"v({node(partner(cell, output))})"
     high = [pin for pin, value in state.items() if value]
-    edges = [("first", "first+clock+window")]
-    clock = "pwl(0 0 " + " ".join(
-        f"{{{rise}}} 0 {{{rise}+clock}} {vdd:g} {{{fall}}} {vdd:g} {{{fall}+clock}} 0"
-        for rise, fall in edges) + ")"
-    rail = "pwl(0 0 " + " ".join(
-        f"{{{rise}+clock/2+after-ramp/2}} 0 {{{rise}+clock/2+after+ramp/2}} {vdd:g} "
-        f"{{{fall}+clock}} {vdd:g} {{{fall}+clock+ramp}} 0" for rise, fall in edges) + ")"
+    clock = (f"pwl(0 0 {{first}} 0 {{first+clock}} {vdd:g} {{first+clock+window}} {vdd:g} "
+             f"{{first+2*clock+window}} 0)")
+    rail = (f"pwl(0 0 {{first+clock/2+after-ramp/2}} 0 {{first+clock/2+after+ramp/2}} {vdd:g} "
+            f"{{first+2*clock+window}} {vdd:g} {{first+2*clock+window+ramp}} 0)")
     data = {pin: (rail if pin in high else "0") for pin in cell.inputs}
 
     lines = preamble(f"* {cell.name} data to {output} when {state_text(state)}, {corner.label}",
@@ -282,45 +294,23 @@ def data_deck(cell: cells.Cell, output: str, state: dict, corner: corners.Corner
     lines += instance(cell, corner, path, {name: ("{load}" if name == output else f"{LOADS[0]:g}")
                                            for name in cell.outputs})
     trigger = f"v({node(high[0])})"
-    lines += [".control", *levels(corner),
-              composed("ramps", [slew * RAMP_PER_SLEW for slew in slews]),
-              composed("loads", list(loads)),
-              composed("windows", [PHASE + PHASE_RESISTANCE * load + DATA_AFTER for load in loads]),
-              "let i = 0",
-              f"while i < {len(slews)}",
-              "  let j = 0",
-              f"  while j < {len(loads)}",
-              "    let ramp = ramps[i]",
-              "    let loading = loads[j]",
-              "    let window = windows[j] + ramp",
-              f"    let rise2 = {PRECHARGE:g}",
-              f"    let fall2 = rise2 + {clock_ramp:g} + window",
-              f"    let finish = fall2 + {clock_ramp:g} + window",
-              "    let tstep = ramp / 50",
-              f"    let tmax = {clock_ramp:g} / 10",
-              "    if ramp < tmax * 10",
-              "      let tmax = ramp / 10",
-              "    end",
-              "    alterparam ramp = $&ramp",
-              "    alterparam load = $&loading",
-              "    alterparam window = $&window",
-              "    reset",
-              "    let end = finish + tstep",
-              "    tran $&tstep $&end 0 $&tmax",
-              f"    meas tran delay trig {trigger} val=$&half td=$&rise2 rise=1"
-              f" targ {out} val=$&half td=$&rise2 rise=1",
-              f"    meas tran begin when {out}=$&lower td=$&rise2 rise=1",
-              f"    meas tran top when {out}=$&upper td=$&rise2 rise=1",
-              f"    meas tran level find {out} at=$&fall2",
-              f"    meas tran other max {rest} from=$&rise2 to=$&finish",
-              "    let slew = top - begin",
-              '    echo "@ point $&i $&j ' + " ".join(f"$&{name}" for name in DATA_RECORD) + '"',
-              "    destroy all",
-              "    let j = j + 1",
-              "  end",
-              "  let i = i + 1",
-              "end",
-              ".endc", ".end"]
+    timing = [f"let rise = {PRECHARGE:g}",
+              f"let fall = rise + {clock_ramp:g} + window",
+              f"let finish = fall + {clock_ramp:g} + window",
+              f"let tmax = {clock_ramp:g} / 10",
+              "if ramp < tmax * 10",
+              "  let tmax = ramp / 10",
+              "end"]
+    measures = [
+        f"meas tran delay trig {trigger} val=$&half td=$&rise rise=1 targ {out} val=$&half td=$&rise rise=1",
+        f"meas tran begin when {out}=$&lower td=$&rise rise=1",
+        f"meas tran top when {out}=$&upper td=$&rise rise=1",
+        f"meas tran level find {out} at=$&fall",
+        f"meas tran other max {rest} from=$&rise to=$&finish",
+        "let slew = top - begin",
+    ]
+    windows = [PHASE + PHASE_RESISTANCE * load + DATA_AFTER for load in loads]
+    lines += grid_control(corner, slews, loads, windows, timing, measures, DATA_RECORD)
     return "\n".join(lines) + "\n"
 
 
@@ -512,21 +502,20 @@ def clocked_leakage_deck(cell: cells.Cell, states: list[dict], corner: corners.C
     # the default gmin of 1e-12 S carries as much as a state leaks
     lines.append(".option gmin=1e-15")
     prints = []
+    pins = (*cell.inputs, cell.clock)
+
+    def level(pin: str, value: int) -> str:
+        return f"pwl(0 0 0.1n 0 0.2n {vdd:g})" if pin == cell.clock and value else f"{vdd * value:g}"
+
     for index, state in enumerate(states):
-        missing = [pin for pin in (*cell.inputs, cell.clock) if pin not in state]
+        missing = [pin for pin in pins if pin not in state]
         if missing:
             raise CharacteriseError(f"cell {cell.name}: leakage state {index} sets no {', '.join(missing)}")
-        renamed = [f"s{index}_{name}" if name != "0" else name for name in nodes]
-        lines.append(f"vsupply{index} s{index}_vpwr 0 {vdd:g}")
-        for pin in (*cell.inputs, cell.clock):
-            level = (f"pwl(0 0 0.1n 0 0.2n {vdd:g})" if pin == cell.clock and state[pin]
-                     else f"{vdd * state[pin]:g}")
-            lines.append(f"vin{index}_{pin.lower()} s{index}_{node(pin)} 0 {level}")
-        lines.append(f"xcell{index} {' '.join(renamed)} {cell.name}")
+        state = {pin: state[pin] for pin in pins}
+        lines += state_instance(cell, index, state, nodes, vdd, level)
         lines += [f"cload{index}_{output.lower()} s{index}_{node(output)} 0 {LOADS[0]:g}"
                   for output in sorted(cell.outputs)]
-        sources = [f"vsupply{index}"] + [f"vin{index}_{pin.lower()}" for pin in (*cell.inputs, cell.clock)
-                                         if state[pin]]
+        sources = state_sources(index, state)
         for step, at in enumerate(LEAKAGE_SETTLE):
             prints += [f"meas tran current{index}_{pin} find i({pin}) at={at:g}" for pin in sources]
             power = " ".join(f"- {vdd:g} * current{index}_{pin}" for pin in sources)
