@@ -8,13 +8,13 @@ CORNERS := tt ss
 TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
-.PHONY: all build template tech netlist layout extract lib verilog between views summary \
-        compare test signoff pending check clean
+.PHONY: all build template tech netlist layout extract lib verilog benches balance between views \
+        summary compare test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
 
-build: tech netlist layout extract lib verilog
+build: tech netlist layout extract lib verilog benches
 
 # committed procedures, refreshed by make alone
 template:
@@ -41,6 +41,15 @@ lib: extract
 verilog: lib
 	$(STAGE) verilog $(PYTHON) -m atrail.verilog --lib $(TYPICAL) --out build/verilog $(CELLS)
 
+# balance bench decks, written from the cells and their extracted ports
+benches: extract
+	$(PYTHON) -m atrail.balance decks --out build/benches
+
+# T1 to T4 and the energy matrix of every SABL gate, as CSV under build/balance
+balance:
+	$(STAGE) balance $(PYTHON) -m atrail.balance run -j $(JOBS) \
+	    $(addprefix --corner ,$(CORNERS))
+
 # each table read between grid points against ngspice
 between:
 	$(STAGE) between $(PYTHON) -m atrail.between -j $(JOBS) \
@@ -51,6 +60,7 @@ views:
 	cp $(foreach cell,$(CELLS),build/lef/$(cell).lef) lef/
 	cp build/lib/atr__*.lib build/lib/atr__*.data_to_output.txt lib/
 	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
+	cp build/benches/balance*.sp benches/
 
 summary:
 	$(PYTHON) -m atrail.summary --lib lib/atr__tt_025C_1v80.lib \
@@ -69,6 +79,7 @@ check:
 	rm -f build/stages.txt
 	$(MAKE) build
 	$(MAKE) between
+	$(MAKE) balance
 	$(MAKE) test
 	$(MAKE) signoff
 	$(MAKE) pending
