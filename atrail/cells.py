@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KINDS = ("static", "tie", "tap", "fill", "sabl")
 FUNCTION_TOKEN = re.compile(r"\s*([A-Za-z_][A-Za-z_0-9]*|[01]|[!'&*|+^()]|\S)")
+NET_NAME = re.compile(r"[A-Za-z_][A-Za-z_0-9]*")
 RAILS = ("VPWR", "VGND")
 WELLS = ("VPB", "VNB")
 SUPPLIES = RAILS + WELLS
@@ -32,6 +33,7 @@ class Cell:
     ties: dict[str, str] = field(default_factory=dict)
     clock: str | None = None
     pairs: tuple[tuple[str, str], ...] = ()
+    balanced: tuple[tuple[str, str], ...] = ()
 
     @property
     def pins(self) -> tuple[str, ...]:
@@ -105,12 +107,26 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
                             f"names {', '.join(sorted(unknown))}, which is no input")
     declared = read_ties(name, path, data)
     clock, pairs = read_clock(name, path, data, inputs, outputs)
+    balanced = read_balanced(name, path, data, (*inputs, *outputs, clock))
 
     lef = lef or root / "lef" / f"{name}.lef"
     if not lef.exists():
         raise CellError(f"cell {name}: no LEF {lef}")
     width, height = lef_size(lef)
-    return Cell(name, kind, inputs, outputs, width, height, declared, clock, pairs)
+    return Cell(name, kind, inputs, outputs, width, height, declared, clock, pairs, balanced)
+
+
+def net_pairs(name: str, root: Path = ROOT) -> tuple[Path, str, tuple, tuple]:
+    """Description, kind, port pairs and balanced internal pairs, without the LEF."""
+    path, data = description(name, root)
+    kind = data.get("kind")
+    if kind not in KINDS:
+        raise CellError(f"cell {name}: {path}: kind {kind!r} is not one of {', '.join(KINDS)}")
+    inputs = tuple(data.get("inputs", ()))
+    outputs = dict(data.get("outputs", {}))
+    clock, pairs = read_clock(name, path, data, inputs, outputs)
+    balanced = read_balanced(name, path, data, (*inputs, *outputs, clock))
+    return path, kind, pairs, balanced
 
 
 def read_clock(name: str, path: Path, data: dict, inputs: tuple, outputs: dict):
@@ -139,6 +155,37 @@ def read_clock(name: str, path: Path, data: dict, inputs: tuple, outputs: dict):
         if (true in inputs) != (false in inputs):
             raise CellError(f"cell {name}: {path}: pair {true}, {false} joins an input to an output")
     return clock, tuple(found)
+
+
+def read_balanced(name: str, path: Path, data: dict, pins) -> tuple[tuple[str, str], ...]:
+    """The internal net pairs of a sabl cell that must carry equal capacitance."""
+    entries = data.get("balanced", [])
+    if data.get("kind") != "sabl":
+        if entries:
+            raise CellError(f"cell {name}: {path}: only a sabl cell has balanced pairs")
+        return ()
+    if not isinstance(entries, list):
+        raise CellError(f"cell {name}: {path}: balanced must be a list of net pairs, "
+                        f"not {entries!r}")
+
+    # SPICE net names are case blind, so T and t are one net
+    ports = {pin.upper() for pin in pins if pin} | set(SUPPLIES)
+    found, seen = [], set()
+    for pair in entries:
+        if not (isinstance(pair, list) and len(pair) == 2
+                and all(isinstance(net, str) and NET_NAME.fullmatch(net) for net in pair)):
+            raise CellError(f"cell {name}: {path}: balanced pair {pair!r} is not two net names")
+        if pair[0].upper() == pair[1].upper():
+            raise CellError(f"cell {name}: {path}: balanced pair {pair!r} names one net twice")
+        for net in pair:
+            if net.upper() in ports:
+                raise CellError(f"cell {name}: {path}: balanced pair {pair[0]}, {pair[1]} "
+                                f"names the port {net}, whose pair belongs in pairs")
+            if net.upper() in seen:
+                raise CellError(f"cell {name}: {path}: net {net} is in more than one balanced pair")
+            seen.add(net.upper())
+        found.append(tuple(pair))
+    return tuple(found)
 
 
 # Liberty functions

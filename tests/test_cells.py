@@ -79,3 +79,53 @@ def test_missing_lef_fails(tmp_path):
     (root / "lef" / "atr_inv_1.lef").unlink()
     with pytest.raises(cells.CellError, match="no LEF"):
         cells.load("atr_inv_1", root=root)
+
+
+# ---------------------------------------------------------------------------
+# balanced internal pairs
+# ---------------------------------------------------------------------------
+SABL = ('kind = "sabl"\ninputs = ["A", "A_N"]\nclock = "CLK"\n'
+        'pairs = [["A", "A_N"], ["Y", "Y_N"]]\n{balanced}\n'
+        '[outputs]\nY = "A"\nY_N = "A_N"\n')
+
+
+def test_sabl_gates_declare_their_internal_pairs():
+    assert cells.load("atr_sabl_and2_1").balanced == (("S", "S_N"), ("T", "T_N"), ("P", "P_N"))
+    assert cells.load("atr_sabl_xor2_1").balanced == (("S", "S_N"), ("T", "T_N"), ("N1", "N2"))
+    assert cells.load("atr_inv_1").balanced == ()
+
+
+def test_pairs_read_without_a_lef(tmp_path):
+    root = project(tmp_path, SABL.format(balanced='balanced = [["S", "S_N"]]'))
+    (root / "lef" / "atr_inv_1.lef").unlink()
+    path, kind, pairs, balanced = cells.net_pairs("atr_inv_1", root=root)
+    assert kind == "sabl" and pairs == (("A", "A_N"), ("Y", "Y_N"))
+    assert balanced == (("S", "S_N"),)
+
+
+@pytest.mark.parametrize("balanced, message", [
+    ('balanced = "S S_N"', "balanced must be a list of net pairs"),
+    ('balanced = [["S", "S_N", "T"]]', r"balanced pair \['S', 'S_N', 'T'\] is not two net names"),
+    ('balanced = [["S"]]', "is not two net names"),
+    ('balanced = [["S", 1]]', "is not two net names"),
+    ('balanced = ["S", "S_N"]', "balanced pair 'S' is not two net names"),
+    ('balanced = [["S", "S N"]]', "is not two net names"),
+    ('balanced = [["T", "t"]]', "names one net twice"),
+    ('balanced = [["S", "S_N"], ["s_n", "T"]]', "net s_n is in more than one balanced pair"),
+    ('balanced = [["Y", "T"]]', "names the port Y, whose pair belongs in pairs"),
+    ('balanced = [["clk", "T"]]', "names the port clk"),
+    ('balanced = [["VGND", "T"]]', "names the port VGND"),
+])
+def test_malformed_balanced_pair_fails(tmp_path, balanced, message):
+    root = project(tmp_path, SABL.format(balanced=balanced))
+    with pytest.raises(cells.CellError, match=message):
+        cells.load("atr_inv_1", root=root)
+    with pytest.raises(cells.CellError, match=message):
+        cells.net_pairs("atr_inv_1", root=root)
+
+
+def test_balanced_pairs_on_a_static_cell_fail(tmp_path):
+    text = 'kind = "static"\ninputs = ["A"]\nbalanced = [["S", "S_N"]]\n[outputs]\nY = "!A"\n'
+    root = project(tmp_path, text)
+    with pytest.raises(cells.CellError, match="only a sabl cell has balanced pairs"):
+        cells.load("atr_inv_1", root=root)
