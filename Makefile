@@ -8,8 +8,8 @@ CORNERS := tt ss
 TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
-.PHONY: all build template tech netlist layout extract lib verilog benches balance between views \
-        summary compare test signoff pending check clean
+.PHONY: all build template tech netlist layout extract lib verilog benches balance pairs between \
+        views summary compare test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -50,6 +50,12 @@ balance:
 	$(STAGE) balance $(PYTHON) -m atrail.balance run -j $(JOBS) \
 	    $(addprefix --corner ,$(CORNERS))
 
+# extracted capacitance of every declared net pair of the SABL gates
+SABL := $(shell $(PYTHON) -m atrail.flow cells --kind sabl)
+
+pairs:
+	$(STAGE) pairs $(PYTHON) -m atrail.pairs $(SABL)
+
 # each table read between grid points against ngspice
 between:
 	$(STAGE) between $(PYTHON) -m atrail.between -j $(JOBS) \
@@ -78,6 +84,7 @@ compare: extract
 check:
 	rm -f build/stages.txt
 	$(MAKE) build
+	$(MAKE) pairs
 	$(MAKE) between
 	$(MAKE) balance
 	$(MAKE) test

@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .cells import CellError, description
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build")
 
@@ -125,14 +127,18 @@ def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="atrail.flow")
     parser.add_argument("step", choices=("netlist", "layout", "cells"))
     parser.add_argument("cells", nargs="*")
+    parser.add_argument("--kind", help="with cells: only the cells of this kind")
     args = parser.parse_args(argv)
 
     try:
         if args.step == "cells":
-            print(" ".join(cells()))
+            names = cells()
+            if args.kind:
+                names = [name for name in names if description(name)[1].get("kind") == args.kind]
+            print(" ".join(names))
         for cell in args.cells:
             {"netlist": netlist, "layout": layout}[args.step](cell)
-    except FlowError as error:
+    except (FlowError, CellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

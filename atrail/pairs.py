@@ -13,6 +13,8 @@ from pathlib import Path
 from . import cells
 
 EXTRACTED = Path("build/extracted")
+PENDING = Path("signoff/pending")
+PENDING_KEY = "atrail:pairs:"
 
 # a pair passes within the larger of the two, taken of its larger net
 RELATIVE = 0.02
@@ -143,40 +145,84 @@ def declared(name: str, root: Path = cells.ROOT) -> tuple[tuple[str, str], ...]:
     return (*ports, *balanced)
 
 
-def table(name: str, netlist: Path, compared: list[Comparison]) -> str:
+def pending_pairs(path: Path) -> dict[tuple[str, str], str]:
+    """Open pairs of the pending list, (cell, FIRST/SECOND) to the row's reason."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PairError(f"pending list {path} cannot be read ({error})") from None
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(PENDING_KEY):
+            continue
+        cell, _, pair = fields[0].removeprefix(PENDING_KEY).partition("/")
+        if pair.count("/") != 1 or len(fields) < 2:
+            raise PairError(f"{path}:{number}: row {fields[0]} is not {PENDING_KEY}CELL/NET/NET "
+                            "followed by its reason")
+        found[(cell, pair)] = fields[1].strip()
+    return found
+
+
+def table(name: str, netlist: Path, compared: list[Comparison], open_pairs=frozenset()) -> str:
     lines = [f"{name} ({netlist}), fF",
              f"{'pair':<10}{'first':>8}{'second':>8}{'diff':>8}{'diff %':>8}{'limit':>8}  result"]
     for item in compared:
+        result = "pass" if item.passed else "open" if item.name in open_pairs else "FAIL"
         lines.append(f"{item.name:<10}{item.one:8.3f}{item.other:8.3f}{item.difference:8.3f}"
-                     f"{item.percent:8.2f}{item.limit:8.3f}  {'pass' if item.passed else 'FAIL'}")
+                     f"{item.percent:8.2f}{item.limit:8.3f}  {result}")
     for item in compared:
         if not item.passed:
+            listed = " (on the pending list)" if item.name in open_pairs else ""
             lines.append(f"{name}: pair {item.name} fails, {item.difference:.3f} fF apart "
-                         f"({item.percent:.2f}%) against {item.limit:.3f} fF")
-    failed = sum(not item.passed for item in compared)
-    lines.append(f"{name}: {failed} of {len(compared)} pairs FAIL" if failed
-                 else f"{name}: all {len(compared)} pairs pass")
+                         f"({item.percent:.2f}%) against {item.limit:.3f} fF{listed}")
+    failed = sum(not item.passed and item.name not in open_pairs for item in compared)
+    listed = sum(not item.passed and item.name in open_pairs for item in compared)
+    if failed:
+        lines.append(f"{name}: {failed} of {len(compared)} pairs FAIL, {listed} open")
+    elif listed:
+        lines.append(f"{name}: {listed} of {len(compared)} pairs open, the rest pass")
+    else:
+        lines.append(f"{name}: all {len(compared)} pairs pass")
     return "\n".join(lines) + "\n"
 
 
-def check(name: str, folder: Path = EXTRACTED, root: Path = cells.ROOT) -> tuple[str, bool]:
-    """The cell's table and whether every declared pair passed."""
+def check(name: str, folder: Path = EXTRACTED, root: Path = cells.ROOT,
+          open_pairs=frozenset()) -> tuple[str, bool]:
+    """The cell's table, and whether every declared pair passed or is open on the pending list."""
     pairs = declared(name, root)
     netlist = folder / f"{name}.spice"
     compared = compare(name, netlist, pairs)
-    return table(name, netlist, compared), all(item.passed for item in compared)
+    names = {item.name for item in compared}
+    stale = sorted(set(open_pairs) - names)
+    if stale:
+        raise PairError(f"cell {name}: the pending list names pair {', '.join(stale)}, "
+                        "which the cell does not declare")
+    passed = [item.name for item in compared if item.passed and item.name in open_pairs]
+    if passed:
+        raise PairError(f"cell {name}: pair {', '.join(passed)} passes, so its pending row "
+                        f"{PENDING_KEY}{name}/{passed[0]} must be removed")
+    text = table(name, netlist, compared, open_pairs)
+    return text, all(item.passed or item.name in open_pairs for item in compared)
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="atrail.pairs")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED)
+    parser.add_argument("--pending", type=Path, default=PENDING)
     args = parser.parse_args(argv)
 
+    try:
+        open_pairs = pending_pairs(args.pending)
+    except PairError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     status = 0
     for name in args.cells:
+        listed = {pair for cell, pair in open_pairs if cell == name}
         try:
-            text, passed = check(name, args.extracted)
+            text, passed = check(name, args.extracted, open_pairs=listed)
         except PairError as error:
             print(f"error: {error}", file=sys.stderr)
             status = 1

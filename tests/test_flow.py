@@ -84,3 +84,11 @@ def test_missing_pdk_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(flow.FlowError, match="PDK_ROOT is not set"):
         flow.pdk_root()
+
+
+def test_cells_of_one_kind(capsys):
+    assert flow.main(["cells", "--kind", "sabl"]) == 0
+    names = capsys.readouterr().out.split()
+    assert names and all(name.startswith("atr_sabl_") for name in names)
+    assert flow.main(["cells", "--kind", "nokind"]) == 0
+    assert capsys.readouterr().out.split() == []

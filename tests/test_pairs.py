@@ -152,7 +152,7 @@ def test_cell_without_pairs_fails_on_the_command_line(capsys):
 ])
 def test_exit_status_follows_every_cell(monkeypatch, capsys, outcomes, status):
     results = dict(zip(("first", "second"), outcomes))
-    monkeypatch.setattr(pairs, "check", lambda name, folder: (f"{name}\n", results[name]))
+    monkeypatch.setattr(pairs, "check", lambda name, folder, open_pairs: (f"{name}\n", results[name]))
     assert pairs.main(["first", "second"]) == status
     assert capsys.readouterr().out.split() == ["first", "second"]
 
@@ -187,6 +187,7 @@ def test_extracted_gates_run(capsys):
         assert (EXTRACTED / f"{cell}.spice").is_file(), f"no {cell} under {EXTRACTED}"
     status = pairs.main(["--extracted", str(EXTRACTED), *GATES])
     out = capsys.readouterr().out
+    assert status == 0, "every failing pair of the clean gates must stand on the pending list"
 
     tables = out.split("\n\n")
     for cell, text in zip(GATES, tables):
@@ -194,4 +195,45 @@ def test_extracted_gates_run(capsys):
         declared = [f"{first}/{second}" for first, second in pairs.declared(cell)]
         assert rows[:len(declared)] == declared
         assert "S/S_N" in declared and "T/T_N" in declared
-    assert status == (1 if "FAIL" in out else 0)
+    assert "FAIL" not in out
+
+
+# ---------------------------------------------------------------------------
+# pending list
+# ---------------------------------------------------------------------------
+def pending(tmp_path, rows):
+    path = tmp_path / "pending"
+    path.write_text("atr:routed   another check's row\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def test_failure_on_the_pending_list_is_open(tmp_path, capsys):
+    netlist = tmp_path / f"{GATES[0]}.spice"
+    netlist.write_text((EXTRACTED / f"{GATES[0]}.spice").read_text())
+    path = pending(tmp_path, [f"atrail:pairs:{GATES[0]}/A/A_N   the crossing"])
+    assert pairs.main(["--extracted", str(tmp_path), "--pending", str(path), GATES[0]]) == 0
+    out = capsys.readouterr().out
+    assert re.search(r"^A/A_N .* open$", out, re.M)
+
+    # the same failure unlisted fails
+    path = pending(tmp_path, [])
+    assert pairs.main(["--extracted", str(tmp_path), "--pending", str(path), GATES[0]]) == 1
+    assert re.search(r"^A/A_N .* FAIL$", capsys.readouterr().out, re.M)
+
+
+@pytest.mark.parametrize("row, message", [
+    (f"atrail:pairs:{GATES[0]}/T/T_N   not failing", "pair T/T_N passes, so its pending row"),
+    (f"atrail:pairs:{GATES[0]}/Q/Q_N   no such pair", "names pair Q/Q_N, which the cell does not declare"),
+    (f"atrail:pairs:{GATES[0]}/A   reason", "is not atrail:pairs:CELL/NET/NET"),
+    (f"atrail:pairs:{GATES[0]}/A/A_N", "is not atrail:pairs:CELL/NET/NET"),
+])
+def test_bad_pending_rows_fail(tmp_path, capsys, row, message):
+    path = pending(tmp_path, [f"atrail:pairs:{GATES[0]}/A/A_N   the crossing", row]
+                   if "A/A_N" not in row else [row])
+    assert pairs.main(["--pending", str(path), GATES[0]]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_missing_pending_list_fails(tmp_path, capsys):
+    assert pairs.main(["--pending", str(tmp_path / "none"), GATES[0]]) == 1
+    assert "cannot be read" in capsys.readouterr().err
