@@ -9,7 +9,7 @@ import math
 import statistics
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cells, corners, models, spice
@@ -25,6 +25,7 @@ EDGE = 40e-12
 START = 0.5e-9
 RISE_AFTER = 50e-12
 FALL_AFTER = 20e-12
+LARGEST_AFTER = PERIOD / 4
 DRIVER_GUESS = 20e-12
 LOADS_PER_OUTPUT = 4
 
@@ -53,7 +54,7 @@ RISEN = 0.9
 LOW = 0.1
 
 PHASES = ("evaluation", "precharge")
-PER_CYCLE = ("evaluation", "precharge", "delay", "level", "glitch", "cleared")
+PER_CYCLE = ("evaluation", "precharge", "delay", "level", "glitch", "cleared", "clear_delay")
 
 
 class NedError(RuntimeError):
@@ -71,6 +72,9 @@ class Result:
     check: tuple[float, float]
     seconds: float = 0.0
     sequence: tuple[str, ...] = SEQUENCE
+    clear_delays: list[float] = field(default_factory=list)
+    rise_after: float = RISE_AFTER
+    fall_after: float = FALL_AFTER
 
     def means(self, phase: str) -> dict[str, float]:
         return transition_means(self.energies[phase], self.sequence)
@@ -155,12 +159,28 @@ def instance(name: str, subckt: str, ports: list[str], nets: dict[str, str], whe
     return f"x{name} " + " ".join(nets[port] for port in ports) + f" {subckt}"
 
 
-def driver_source(rail: str, cycles: list[int], vdd: float) -> str:
+def check_offsets(rise_after: float, fall_after: float, where: str) -> None:
+    for name, value in (("rise", rise_after), ("fall", fall_after)):
+        if not (math.isfinite(value) and 0 <= value <= LARGEST_AFTER):
+            raise NedError(f"{where}: input {name} offset {value * 1e12:g} ps is outside "
+                           f"0 to {LARGEST_AFTER * 1e12:g} ps")
+
+
+def half_picosecond(vector: str, offset: float) -> str:
+    """Control line that puts a driver delay half a picosecond off the offset's grid."""
+    fraction = round(offset * 1e12 % 1, 6) % 1
+    if not fraction:
+        return f"let {vector} = (floor({vector} * 1e12) + 0.5) * 1e-12"
+    return f"let {vector} = (floor({vector} * 1e12 - {fraction:g}) + 0.5 + {fraction:g}) * 1e-12"
+
+
+def driver_source(rail: str, cycles: list[int], vdd: float,
+                  rise_after: float = RISE_AFTER, fall_after: float = FALL_AFTER) -> str:
     """Ramp into a rail's driver: low while the rail is high, led by the driver's delays."""
     points = [f"0 {vdd:g}"]
     for cycle in cycles:
-        rise = clock_rise(cycle) + RISE_AFTER
-        fall = rise - RISE_AFTER + PERIOD / 2 + FALL_AFTER
+        rise = clock_rise(cycle) + rise_after
+        fall = clock_rise(cycle) + PERIOD / 2 + fall_after
         points += [f"{{{rise - EDGE / 2:.6g}-rise_{rail}}} {vdd:g}",
                    f"{{{rise + EDGE / 2:.6g}-rise_{rail}}} 0",
                    f"{{{fall - EDGE / 2:.6g}-fall_{rail}}} 0",
@@ -169,8 +189,10 @@ def driver_source(rail: str, cycles: list[int], vdd: float) -> str:
 
 
 def deck(cell: cells.Cell, corner: corners.Corner, netlist: Path, inverter: Path,
-         options: str = SIMULATOR, max_step: float = MAX_STEP) -> str:
+         options: str = SIMULATOR, max_step: float = MAX_STEP,
+         rise_after: float = RISE_AFTER, fall_after: float = FALL_AFTER) -> str:
     where = f"cell {cell.name}, corner {corner.name}"
+    check_offsets(rise_after, fall_after, where)
     vdd = corner.vdd
     gate_ports = subckt_ports(cell.name, corner.name, netlist)
     inverter_ports = subckt_ports(INVERTER, corner.name, inverter)
@@ -205,7 +227,7 @@ def deck(cell: cells.Cell, corner: corners.Corner, netlist: Path, inverter: Path
     ]
     driver = {"VPWR": "vdrive", "VPB": "vdrive", "VGND": "0", "VNB": "0"}
     for rail in rails:
-        lines.append(driver_source(node(rail), risen[rail], vdd))
+        lines.append(driver_source(node(rail), risen[rail], vdd, rise_after, fall_after))
         lines.append(instance(f"drive_{node(rail)}", INVERTER, inverter_ports,
                               driver | {"A": f"in_{node(rail)}", "Y": node(rail)}, where))
 
@@ -231,12 +253,13 @@ def deck(cell: cells.Cell, corner: corners.Corner, netlist: Path, inverter: Path
         name = node(rail)
         lines += [f"meas tran rise_{name} trig v(in_{name}) val=$&half fall=1 targ v({name}) val=$&half rise=1",
                   f"meas tran fall_{name} trig v(in_{name}) val=$&half rise=1 targ v({name}) val=$&half fall=1"]
-    # Each delay is put on the half picosecond, so that no ramp corner lands
-    # within a hair of a CLK corner, where the step control gives up.
+    # Each delay is put half a picosecond off the offset's own picosecond grid,
+    # so that no ramp corner lands within a hair of a CLK corner, where the
+    # step control gives up.
     for rail in rails:
         name = node(rail)
-        lines += [f"let rise_{name} = (floor(rise_{name} * 1e12) + 0.5) * 1e-12",
-                  f"let fall_{name} = (floor(fall_{name} * 1e12) + 0.5) * 1e-12",
+        lines += [half_picosecond(f"rise_{name}", rise_after),
+                  half_picosecond(f"fall_{name}", fall_after),
                   f'echo "@ driver_{name} $&rise_{name} $&fall_{name}"',
                   f"alterparam rise_{name} = $&rise_{name}",
                   f"alterparam fall_{name} = $&fall_{name}"]
@@ -258,9 +281,11 @@ def deck(cell: cells.Cell, corner: corners.Corner, netlist: Path, inverter: Path
             f"meas tran level find v({output}) at={fall:.6g}",
             f"meas tran glitch max v({other}) from={rise:.6g} to={fall:.6g}",
             f"meas tran cleared find v({output}) at={after - EDGE:.6g}",
+            f"meas tran clear_delay trig v(clk) val=$&half td={fall - EDGE:.6g} fall=1 "
+            f"targ v({output}) val=$&half td={fall - EDGE:.6g} fall=1",
         ]
         lines += ["let evaluation = -vdd * qe * 1e15", "let precharge = -vdd * qp * 1e15",
-                  "let delay = delay * 1e12"]
+                  "let delay = delay * 1e12", "let clear_delay = clear_delay * 1e12"]
         for name in PER_CYCLE:
             lines.append(f'echo "@ {name} $&{name}"')
         for rail in rising_rails(cell, transition):
@@ -328,7 +353,8 @@ def figures_of(cell: cells.Cell, corner: corners.Corner, figures: dict[str, list
 
 def measure(name: str, corner_name: str, netlist: Path | None = None,
             inverter: Path | None = None, runs: Path = BUILD / "ned" / "runs",
-            options: str = SIMULATOR, max_step: float = MAX_STEP, label: str | None = None) -> Result:
+            options: str = SIMULATOR, max_step: float = MAX_STEP, label: str | None = None,
+            rise_after: float = RISE_AFTER, fall_after: float = FALL_AFTER) -> Result:
     corner = corners.corner(corner_name)
     netlist = netlist or EXTRACTED / f"{name}.spice"
     inverter = inverter or EXTRACTED / f"{INVERTER}.spice"
@@ -342,7 +368,7 @@ def measure(name: str, corner_name: str, netlist: Path | None = None,
 
     try:
         cell = cells.load(name)
-        text = deck(cell, corner, netlist, inverter, options, max_step)
+        text = deck(cell, corner, netlist, inverter, options, max_step, rise_after, fall_after)
     except (cells.CellError, CharacteriseError, ValueError, FileNotFoundError) as error:
         raise NedError(f"{where}: {error}") from error
 
@@ -352,7 +378,9 @@ def measure(name: str, corner_name: str, netlist: Path | None = None,
     seconds = time.monotonic() - begun
 
     energies, delays, arrivals, check = figures_of(cell, corner, figures, where)
-    return Result(name, corner.name, deck_path, energies, delays, arrivals, check, seconds)
+    return Result(name, corner.name, deck_path, energies, delays, arrivals, check, seconds,
+                  clear_delays=list(figures["clear_delay"]), rise_after=rise_after,
+                  fall_after=fall_after)
 
 
 def summary(result: Result) -> dict[str, float]:
@@ -368,6 +396,8 @@ def summary(result: Result) -> dict[str, float]:
         row[f"{phase}_pair_ned"] = 100 * ned(result.pairs(phase).values())
     row["delay_min"] = min(result.delays[1:])
     row["delay_max"] = max(result.delays[1:])
+    row["clear_delay_min"] = min(result.clear_delays[1:])
+    row["clear_delay_max"] = max(result.clear_delays[1:])
     arrivals = [value for values in result.arrivals.values() for value in values]
     row["rise_after_min"] = min(arrivals[0::2])
     row["rise_after_max"] = max(arrivals[0::2])
@@ -392,6 +422,8 @@ def table(result: Result) -> str:
     lines += [f"CLK to output {row['delay_min']:.1f} to {row['delay_max']:.1f} ps; "
               f"rails rise {row['rise_after_min']:.1f} to {row['rise_after_max']:.1f} ps "
               f"and fall {row['fall_after_min']:.1f} to {row['fall_after_max']:.1f} ps after CLK"]
+    lines.append(f"CLK fall to output fall {row['clear_delay_min']:.1f} to "
+                 f"{row['clear_delay_max']:.1f} ps")
     return "\n".join(lines) + "\n"
 
 

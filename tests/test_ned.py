@@ -153,3 +153,38 @@ def test_rails_arrive_on_time(measured):
     assert row["rise_after_max"] == pytest.approx(ned.RISE_AFTER * 1e12, abs=5)
     assert row["fall_after_min"] == pytest.approx(ned.FALL_AFTER * 1e12, abs=5)
     assert row["fall_after_max"] == pytest.approx(ned.FALL_AFTER * 1e12, abs=5)
+
+
+# ---------------------------------------------------------------------------
+# input offsets
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("rise, fall, fits", [
+    (0.0, 0.0, True),
+    (1000e-12, 1000e-12, True),
+    (1000.1e-12, 20e-12, False),
+    (50e-12, 1000.1e-12, False),
+    (-0.1e-12, 20e-12, False),
+    (50e-12, -0.1e-12, False),
+    (math.nan, 20e-12, False),
+])
+def test_offsets_inside_a_quarter_period(rise, fall, fits):
+    if fits:
+        ned.check_offsets(rise, fall, "here")
+    else:
+        with pytest.raises(ned.NedError, match=r"here: input (rise|fall) offset .* outside 0 to 1000 ps"):
+            ned.check_offsets(rise, fall, "here")
+
+
+def test_default_offsets_keep_the_plain_rounding():
+    assert ned.half_picosecond("rise_a", ned.RISE_AFTER) == "let rise_a = (floor(rise_a * 1e12) + 0.5) * 1e-12"
+    assert ned.half_picosecond("fall_a", ned.FALL_AFTER) == "let fall_a = (floor(fall_a * 1e12) + 0.5) * 1e-12"
+
+
+@pytest.mark.parametrize("offset, delay", [(24.6, 21.37), (337.5, 20.3), (0.9, 19.95), (67.45, 20.44)])
+def test_driver_delay_half_a_picosecond_off_the_offset(offset, delay):
+    line = ned.half_picosecond("rise_a", offset * 1e-12)
+    expression = line.split(" = ", 1)[1].replace("floor", "math.floor")
+    rounded = eval(expression, {"math": math, "rise_a": delay * 1e-12}) * 1e12
+    # a 24.6 ps offset and a 21.37 ps driver give 21.1 ps, so the ramp's corners fall 3.5 ps after CLK's
+    assert abs(rounded - delay) < 1
+    assert (offset - rounded) % 1 == pytest.approx(0.5, abs=1e-6)
