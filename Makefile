@@ -8,8 +8,8 @@ CORNERS := tt ss
 TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
-.PHONY: all build template tech netlist layout extract lib verilog benches balance pairs between \
-        views summary compare test signoff pending check clean
+.PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
+        between views summary compare test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -55,6 +55,10 @@ SABL := $(shell $(PYTHON) -m atrail.flow cells --kind sabl)
 
 pairs:
 	$(STAGE) pairs $(PYTHON) -m atrail.pairs $(SABL)
+
+# NED of the AND2 against its input offset, to build/offset and doc/figures
+offset:
+	$(PYTHON) -m atrail.offset -j $(JOBS) $(addprefix --corner ,$(CORNERS)) atr_sabl_and2_1
 
 # each table read between grid points against ngspice
 between:
