@@ -950,43 +950,342 @@ AND2, with the spare devices) and the long crossing wire of section 7.2.
 5.6 Balance
 -----------
 
-The nominal NSD and NED of the two gates, from the deck of section 7.1 on the
-committed layouts with the sense wiring of section 3.1.2 (``python3 -m
-atrail.ned CELL --corner CORNER``, 2026-12-20), are given below in percent,
-with the pair NED in parentheses. The schematic
-probe of the plan, by comparison, gave 1.3% and 3.9% for a plain AND2 network
-without diffusion, and the dissertation's Table 1 gives an evaluation NSD of
-0.10% and a precharge NSD of 0.43% for its schematic AND2 and 0 for its XOR2.
+The balance bench measures how evenly each SABL gate draws energy over the
+four input transitions, on its extracted netlist. Its deck, benches/balance.sp,
+is written by ``python3 -m atrail.balance decks`` and follows the test
+environment of section 4.1.2 of the reference dissertation. signoff runs it as
+the bench ``balance`` at tt and ss, and ``make balance`` runs the same deck
+and writes build/balance/CELL.CORNER.csv. The conditions are listed below.
 
-.. list-table:: Nominal NSD and NED of the committed gates (%)
+.. list-table:: Balance bench conditions
    :header-rows: 1
-   :widths: 10 22 34 34
+   :widths: 24 76
+
+   * - item
+     - setting
+   * - clock
+     - ideal source, 4 ns period, 50 ps edges, equal halves; every clocked
+       cell takes CLK through two atr_inv_1 of its own
+   * - inputs
+     - each input pair comes from an atr_sabl_and2_1 used as a buffer (B from
+       its CLK, B_N low), so each rail rises one CLK-to-output delay after CLK
+       rises and falls one precharge delay after it falls; the buffer's data
+       rails come through two atr_inv_1 each and switch in the middle of
+       precharge
+   * - loads
+     - four atr_inv_1 on each output rail
+   * - supplies
+     - the gate, the drivers (inverters and buffers) and the loads each have
+       a source of their own at the corner's VDD
+   * - sequence
+     - a warm-up T4, then T1 (A_N, B_N rise), T2 (A_N, B), T3 (A, B_N) and T4
+       (A, B); the matrix mode (benches/balance_matrix.sp) runs 17 cycles that
+       hold every ordered pair of transitions once
+   * - energies
+     - VDD times the integral of the current of the gate's own supply over
+       each half of the source clock: evaluation from its half-swing rise to
+       its fall, precharge from the fall to the next rise
+   * - figures
+     - NSD is the population standard deviation of E1 to E4 over their mean,
+       NED is (max - min) / max; in the matrix mode each En is the mean over
+       its four predecessors
+   * - solver
+     - KLU, gear, reltol 1e-3, abstol 1e-13, chgtol 1e-17, 5 ps largest step,
+       one thread
+
+A run fails, naming the bench, corner and log, when the rising output of a
+cycle stays below 90% of VDD, the other output passes 10%, either output is
+above 10% at the end of precharge, an energy is not positive, or a figure is
+missing or failed. The NED of each gate and phase is a row of the
+specification, with the nominal limits below.
+
+.. list-table:: NED limits of the SABL gates (%)
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - gate
+     - evaluation NED
+     - precharge NED
+   * - atr_sabl_and2_1
+     - at most 1.0
+     - at most 2.0
+   * - atr_sabl_xor2_1
+     - at most 1.0
+     - at most 2.0
+
+The figures below were written by ``make balance`` on 2026-12-20 from the
+committed layouts. signoff's own runs of the bench on the same day
+(``signoff run signoff/atr.toml --only spec,faults``) gave the same NED to
+within 0.001 point. Energies are in fJ and ratios in percent.
+
+.. list-table:: Balance of the SABL gates at a fan-out of four
+   :header-rows: 1
+   :widths: 8 20 14 18 14 18
 
    * - corner
      - gate
-     - evaluation NSD / NED (pair)
-     - precharge NSD / NED (pair)
+     - evaluation mean
+     - evaluation NSD / NED
+     - precharge mean
+     - precharge NSD / NED
    * - tt
      - atr_sabl_and2_1
-     - 0.35 / 0.97 (1.29)
-     - 0.78 / 2.01 (2.05)
+     - 39.35
+     - 0.08 / 0.20
+     - 51.26
+     - 0.55 / 1.37
    * - tt
      - atr_sabl_xor2_1
-     - 0.30 / 0.72 (3.00)
-     - 0.49 / 1.01 (1.06)
+     - 39.90
+     - 0.23 / 0.58
+     - 45.50
+     - 0.25 / 0.56
    * - ss
      - atr_sabl_and2_1
-     - 0.38 / 1.01 (1.40)
-     - 0.94 / 2.20 (2.28)
+     - 30.84
+     - 0.07 / 0.16
+     - 40.67
+     - 0.61 / 1.47
    * - ss
      - atr_sabl_xor2_1
-     - 0.25 / 0.65 (3.52)
-     - 0.32 / 0.68 (0.74)
+     - 31.24
+     - 0.24 / 0.61
+     - 36.23
+     - 0.25 / 0.55
 
-These are nominal figures of a quick deck. The XOR2's pair NED stays near 3%
-while its NED is below 1%, because the energy of a transition still depends
-on the one before it. The signed-off balance bench, with upstream SABL
-drivers, its limits and its faults, is on the pending list.
+Table 1 of the reference dissertation gives, at schematic level, an
+evaluation NSD of 0.10% and a precharge NSD of 0.43% for its SABL AND2 and 0
+for its XOR2. The AND2 here is as even in evaluation and somewhat less even
+in precharge, where T3 draws the most (51.62 fJ at tt) and T2 the least
+(50.91 fJ). The XOR2 is not symmetric after extraction: T3 draws about 0.2 fJ
+more in evaluation than T1 and T2.
+
+The quick deck of section 7.1, whose inputs fall 20 ps after CLK, gave higher
+figures for the same layouts (AND2 0.97% and 2.01% at tt, and an XOR2 whose
+energy depended on the previous transition by up to 3%). Section 7.9 shows
+that the input offset accounts for part of that difference.
+
+5.6.1 Energy matrix
+~~~~~~~~~~~~~~~~~~~
+
+The matrix mode gives each transition's energy after each of the four. The
+AND2's evaluation energies at tt are given below in fJ, one row for each
+transition and one column for the transition before it.
+
+.. list-table:: Evaluation energy of atr_sabl_and2_1 at tt after each transition (fJ)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - transition
+     - after T1
+     - after T2
+     - after T3
+     - after T4
+   * - T1
+     - 39.455
+     - 39.403
+     - 39.432
+     - 39.387
+   * - T2
+     - 39.367
+     - 39.310
+     - 39.337
+     - 39.311
+   * - T3
+     - 39.372
+     - 39.316
+     - 39.343
+     - 39.303
+   * - T4
+     - 39.355
+     - 39.302
+     - 39.326
+     - 39.309
+
+The memory effect of a phase is the largest spread of one transition over its
+four predecessors, (max - min) / max. The largest is in the AND2's
+evaluation, 0.17% at tt and 0.21% at ss, where a transition after T1 draws
+the most. Every other gate and phase stays below 0.07%. The NED over
+all 16 ordered pairs is 0.39% (AND2) and 0.59% (XOR2) in evaluation at tt,
+against 0.20% and 0.58% over T1 to T4 alone.
+
+5.6.2 Bench accuracy and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's solver settings were compared with a run at reltol 1e-5 and
+abstol 1e-14 without KLU, on the same deck at tt on 2026-12-20. No NED moved
+by more than 0.01 point. The tight run took 85 s against 13 s, both timed
+beside other runs on this machine. Three
+checks in tests/test_balance.py hold the figures to a second calculation:
+
+- NSD and NED of four hand-worked unequal energies, in both orders, through
+  the bench's figure code;
+- each phase energy of every cycle of the AND2 at tt against VDD times the
+  supply charge, integrated by numpy over the waveform that ngspice prints,
+  between the clock crossings found in that waveform, within 0.5%;
+- the evaluation energy that the extra-wire fault adds to T1, T2 and T3 at tt
+  against C VDD^2 of the capacitance that it adds to Y_N in the extraction,
+  within 10%. The fault adds 0.250 fF (0.81 fJ), and the bench reads 0.747 fJ
+  more, 7.5% below, because part of the wire's capacitance is to VPWR and
+  VPB, which the gate's supply does not charge when Y_N rises.
+
+One run of the bench, both gates in one deck, takes 13 s on one thread at
+either corner, and the matrix mode 45 s. That is over the plan's 5 s for a
+balance deck. ``make balance`` runs the four decks in the pool of ``JOBS``
+workers.
+
+5.6.3 Planted faults
+~~~~~~~~~~~~~~~~~~~~
+
+Three planted faults show that the bench, the logic check and the pair
+balance check each catch an unbalanced AND2. Each is a patch under
+tests/faults/ that signoff applies to a copy of the project. Their effect in
+the run of 2026-12-20 is given below.
+
+.. list-table:: Planted balance faults
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - fault
+     - change
+     - effect
+   * - extra_wire
+     - a met1 stub with one mcon on the Y_N pin (0.25 fF); Y_N rises in T1
+       to T3, and T1 already draws the most evaluation energy at tt and ss
+     - evaluation NED of the AND2 from 0.20% to 2.01% at tt and from 0.16% to
+       2.03% at ss, which fails the row and2_evaluation_ned
+   * - swapped_rails
+     - Y and Y_N exchanged in the schematic and the layout alike, so LVS
+       still matches
+     - the logic check fails, because Y stays low after A and B rise
+   * - inner_imbalance
+     - a met2 plate through a stacked mcon and via1 on the network top T
+       (1.04 fF)
+     - T/T_N from 0.12% to 51.6% apart, which fails the pair balance check
+
+The wire's capacitance follows finding R6 of the design review: at least
+1.5 (NED + limit) E / VDD^2, which is 0.22 fF at tt and 0.21 fF at ss.
+
+5.7 Pair balance
+----------------
+
+An imbalance inside the pull-down network can lower the NED of section 5.6
+instead of raising it (design review, finding P1), so the extracted netlist
+is also checked directly. ``make pairs`` (``python3 -m atrail.pairs CELL``)
+sums every capacitor that touches a net in build/extracted/CELL.spice, with
+the coupling to its partner counted on both nets, and compares the two nets
+of each port pair and of each internal pair that the cell description
+declares as balanced. A pair passes when its nets differ by no more than 2%
+of the larger net or 0.1 fF, whichever is larger. The AND2 declares its sense
+nodes (S, S_N), network tops (T, T_N) and spare-finger nodes (P, P_N), and
+the XOR2 declares S, S_N, T, T_N and its middle nodes (N1, N2). A failing pair
+that stands in the pending list as ``atrail:pairs:CELL/NET/NET`` is reported
+as open and does not fail the check, and such a row must go once the pair
+passes.
+
+The totals below were read on 2026-12-20 by ``make pairs`` from the
+committed layouts, in fF.
+
+.. list-table:: Pair capacitance of the SABL gates (fF)
+   :header-rows: 1
+   :widths: 22 14 14 14 14 22
+
+   * - gate
+     - pair
+     - first
+     - second
+     - apart (%)
+     - result
+   * - atr_sabl_and2_1
+     - A / A_N
+     - 2.876
+     - 2.654
+     - 7.74
+     - open (pending)
+   * -
+     - B / B_N
+     - 0.468
+     - 0.464
+     - 0.72
+     - pass
+   * -
+     - Y / Y_N
+     - 0.352
+     - 0.352
+     - 0.18
+     - pass
+   * -
+     - S / S_N
+     - 2.322
+     - 2.364
+     - 1.79
+     - pass
+   * -
+     - T / T_N
+     - 0.973
+     - 0.972
+     - 0.12
+     - pass
+   * -
+     - P / P_N
+     - 0.191
+     - 0.188
+     - 1.38
+     - pass
+   * - atr_sabl_xor2_1
+     - A / A_N
+     - 2.244
+     - 2.465
+     - 8.97
+     - open (pending)
+   * -
+     - B / B_N
+     - 0.470
+     - 0.470
+     - 0.02
+     - pass
+   * -
+     - Y / Y_N
+     - 0.353
+     - 0.353
+     - 0.01
+     - pass
+   * -
+     - S / S_N
+     - 2.399
+     - 2.431
+     - 1.31
+     - pass
+   * -
+     - T / T_N
+     - 0.676
+     - 0.673
+     - 0.46
+     - pass
+   * -
+     - N1 / N2
+     - 1.592
+     - 1.674
+     - 4.90
+     - pass
+
+N1 and N2 differ by 4.9%, but by less than the 0.1 fF floor. Both gates miss
+on their A pair by about 0.22 fF. The rail that passes under the crossing of
+``sabl::pair`` (A in the AND2, A_N in the XOR2) couples 0.135 fF to each of B
+and B_N, against 0.002 fF for the other rail, which in turn couples about
+0.1 fF more to CLK. The coupling report of section 7.3 did not show this,
+because B is not among its neighbour nets. The balance bench does not see it
+either, because the imbalance loads the upstream gate's output pair: 0.22 fF
+is 0.71 fJ at tt, or about 1.8% of an upstream AND2's evaluation energy. A
+probe of 2026-12-20, whose script is not part of the library, put the bench's
+A buffer (an atr_sabl_and2_1 with B tied to its own CLK) on a supply of its
+own. Its evaluation NED over T1 to T4 was 1.79% at tt and 1.85% at ss when it
+drove the AND2, and 1.80% and 1.64% when it drove the XOR2, with the higher
+energies on the rail into the heavier input in each case. Some of that
+spread is the buffer's own, because its B pair is not a dual-rail pair, but
+a SABL gate that drives another would miss the 1% evaluation limit by this
+probe. The miss stands
+in the pending list (design review, finding B1).
 
 6. Sign-off and run times
 =========================
@@ -1690,3 +1989,137 @@ and .csv. The variant layouts are extracted and matched against their
 schematics, but DRC was run only on the committed cells.
 ``python3 -m atrail.coupling CELL`` prints the tables of section 7.3 from
 build/extracted.
+
+7.9 Input offset
+----------------
+
+The deck of section 7.1 lets its input rails fall 20 ps after CLK falls,
+while a rail driven by an upstream SABL gate falls one precharge delay later
+(design review, finding R7). ``make offset`` (``python3 -m atrail.offset``)
+runs the same deck with the rise and fall offsets of the inputs set to one
+value, from 0 to twice the gate's precharge delay in ten equal steps. The
+precharge delay is the mean, over the 16 measured cycles, of the time from
+CLK's half-swing fall to the half-swing fall of the output that rose, in a
+run of the deck at its own offsets. Twice that delay is rounded to the whole
+picosecond. The sweep fails when a rail arrives more than 10 ps from its
+offset, and in this run every rail was within 3.3 ps.
+
+The figures below come from ``python3 -m atrail.offset --corner tt --corner
+ss -j 3 atr_sabl_and2_1``, run on 2026-12-20 on the committed AND2. The
+precharge delay was 337.5 ps at tt and 481.0 ps at ss. NSD and NED are in
+percent, with the precharge pair NED in parentheses.
+
+.. list-table:: NSD and NED of atr_sabl_and2_1 against the input offset (%)
+   :header-rows: 1
+   :widths: 10 10 15 20 10 15 20
+
+   * - offset / delay
+     - tt offset (ps)
+     - tt evaluation NSD / NED
+     - tt precharge NSD / NED (pair)
+     - ss offset (ps)
+     - ss evaluation NSD / NED
+     - ss precharge NSD / NED (pair)
+   * - 0.0
+     - 0.0
+     - 0.40 / 1.06
+     - 0.85 / 2.23 (5.60)
+     - 0.0
+     - 0.40 / 0.98
+     - 1.00 / 2.45 (5.72)
+   * - 0.2
+     - 67.5
+     - 0.22 / 0.57
+     - 0.99 / 2.33 (2.36)
+     - 96.2
+     - 0.20 / 0.50
+     - 1.11 / 2.53 (2.56)
+   * - 0.4
+     - 135.0
+     - 0.12 / 0.35
+     - 1.03 / 2.38 (2.39)
+     - 192.4
+     - 0.13 / 0.36
+     - 1.13 / 2.53 (2.54)
+   * - 0.6
+     - 202.5
+     - 0.10 / 0.25
+     - 1.02 / 2.32 (2.32)
+     - 288.6
+     - 0.10 / 0.26
+     - 1.06 / 2.38 (2.38)
+   * - 0.8
+     - 270.0
+     - 0.09 / 0.23
+     - 1.03 / 2.36 (2.36)
+     - 384.8
+     - 0.09 / 0.23
+     - 1.04 / 2.30 (2.30)
+   * - 1.0
+     - 337.5
+     - 0.09 / 0.23
+     - 0.88 / 2.06 (2.06)
+     - 481.0
+     - 0.09 / 0.23
+     - 0.92 / 2.08 (2.08)
+   * - 1.2
+     - 405.0
+     - 0.10 / 0.24
+     - 0.83 / 1.98 (1.98)
+     - 577.2
+     - 0.10 / 0.23
+     - 0.86 / 1.99 (1.99)
+   * - 1.4
+     - 472.5
+     - 0.11 / 0.24
+     - 0.81 / 1.96 (1.96)
+     - 673.4
+     - 0.11 / 0.24
+     - 0.84 / 1.98 (1.98)
+   * - 1.6
+     - 540.0
+     - 0.11 / 0.27
+     - 0.80 / 1.96 (1.96)
+     - 769.6
+     - 0.12 / 0.26
+     - 0.83 / 2.00 (2.00)
+   * - 1.8
+     - 607.5
+     - 0.12 / 0.29
+     - 0.80 / 1.97 (1.97)
+     - 865.8
+     - 0.13 / 0.28
+     - 0.84 / 2.05 (2.05)
+   * - 2.0
+     - 675.0
+     - 0.12 / 0.31
+     - 0.79 / 1.97 (1.97)
+     - 962.0
+     - 0.13 / 0.29
+     - 0.87 / 2.11 (2.11)
+
+.. figure:: figures/offset_ned.png
+
+   Evaluation and precharge NED of atr_sabl_and2_1 against the input offset,
+   written by ``python3 -m atrail.offset --corner tt --corner ss -j 3
+   atr_sabl_and2_1`` on 2026-12-20.
+
+Inputs that fall with CLK raise the precharge NED, as R7 predicts, from
+2.06% to 2.23% at tt and from 2.08% to 2.45% at ss against inputs that fall
+one precharge delay later. Zero offset is not the worst case. Inputs that
+fall while the output is still falling (0.2 to 0.8 delays) give up to 2.38%
+at tt and 2.53% at ss. At zero offset the precharge pair NED rises to 5.6%
+and 5.7%, because the partial recharge of the network depends on the
+transition before. The mean precharge energy at tt rises from 34.3 fJ at
+zero offset to 45.5 fJ at one delay, because inputs that are still high when
+CLK falls let the network recharge through its tops. The evaluation NED
+falls from 1.06% (tt) and 0.98% (ss) at zero offset to 0.23% from 0.8
+delays on. The sweep moves both offsets together, so it does not separate
+the effect of the rise from that of the fall.
+
+The balance bench of section 5.6, whose inputs come from upstream SABL
+buffers, gives lower figures than any point of the sweep (0.20% and 1.37% at
+tt). Its rails rise about one CLK-to-output delay after CLK and have the
+buffer's own slew, which no single offset of the sweep reproduces. The sweep
+is therefore a study of the mechanism of R7, and the bench gives the
+signed-off figures.

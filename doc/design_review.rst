@@ -18,7 +18,8 @@ covers it. The rows M1 to M8 come from a review of the first landed release, in
 which each finding was shown by a concrete case on the landed cells and
 characteriser. Where that test comes with a later part of the library, the row names
 the part, and the part is on the pending list until it lands. Row S1 comes from
-signoff's arcs check on the first SABL cells.
+signoff's arcs check on the first SABL cells, and row B1 from the pair
+balance check.
 
 .. list-table::
    :header-rows: 1
@@ -80,14 +81,23 @@ signoff's arcs check on the first SABL cells.
      - medium
      - The wire goes on the rail whose rising transitions draw the most energy
        at tt and ss, with at least 1.5 (NED + limit) E / VDD^2 of capacitance.
-     - The extra-wire fault, which comes with the balance bench.
+     - The fault extra_wire (tests/faults/extra_wire.patch, 0.25 fF on Y_N,
+       against 0.22 fF needed at tt and 0.21 fF at ss), caught by the spec
+       row and2_evaluation_ned in signoff's faults group, and
+       tests/test_balance.py, which holds the energy it adds within 10% of
+       C VDD^2 (datasheet section 5.6.3).
    * - R7
      - Inputs that fall with CLK, as no upstream SABL gate does, recharge the
        pull-down network partly and data-dependently in precharge.
      - medium
      - Each input pair is driven by an upstream atr_sabl_and2_1 used as a
        buffer.
-     - The input-offset sweep, which comes with the balance bench.
+     - The balance bench (benches/balance.sp, datasheet section 5.6) drives
+       every input pair from an atr_sabl_and2_1 buffer. ``make offset``
+       sweeps the offset on the extracted AND2 at tt and ss from 0 to twice
+       the precharge delay (datasheet section 7.9): precharge NED 2.23% and
+       2.45% at zero offset against 2.06% and 2.08% at one delay. Its tests
+       are tests/test_offset.py and the offset cases of tests/test_ned.py.
    * - R8
      - Characterisation and sign-off were under-counted for CI: large setup and
        hold tables, three corners, and signoff's own model loading.
@@ -119,7 +129,9 @@ signoff's arcs check on the first SABL cells.
      - medium
      - The pair balance check compares the extracted capacitance of every
        declared net pair within 2% or 0.1 fF.
-     - The inner-imbalance fault, which comes with the pair balance check.
+     - ``make pairs`` (atrail/pairs.py, tests/test_pairs.py) and the fault
+       inner_imbalance (1.04 fF on T), caught in signoff's faults group
+       (datasheet section 5.7).
    * - P2
      - Under the kit's mc section, ngspice 45 draws the process parameters
        again for every device instance, not once a run. Five inverter copies
@@ -253,3 +265,17 @@ signoff's arcs check on the first SABL cells.
      - tests/test_clocked.py flips a valid pair 2 ps either side of the
        Liberty hold of B rising and of A_N falling, in a simulation of its
        own.
+   * - B1
+     - The A input pair of both SABL gates is 0.22 fF apart in the
+       extraction (AND2 7.7%, XOR2 9.0%). The rail that passes under the A
+       crossing couples 0.135 fF to each of B and B_N, and the other rail
+       couples about 0.1 fF more to CLK. The gate's own NED does not show it,
+       but the gate that drives the pair does: the bench's A buffer, probed on
+       a supply of its own, drew an evaluation NED of 1.6 to 1.85%.
+     - high
+     - Not fixed in this release. The A crossing must be redrawn so that both
+       rails see B, B_N and CLK alike, and the balance bench needs a case in
+       which a measured SABL gate drives another.
+     - ``make pairs`` and tests/test_pairs.py, which list the two pairs as
+       expected failures; the rows atrail:pairs:atr_sabl_and2_1/A/A_N and
+       atrail:pairs:atr_sabl_xor2_1/A/A_N of the pending list.
