@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
+import dataclasses
 import itertools
 import re
 import tomllib
@@ -89,7 +90,8 @@ def ties(name: str, root: Path = ROOT) -> tuple[Path, dict[str, str]]:
     return path, read_ties(name, path, data)
 
 
-def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
+def read_description(name: str, root: Path = ROOT) -> tuple[Path, Cell]:
+    """The description read and checked, as a cell of no size."""
     path, data = description(name, root)
 
     kind = data.get("kind")
@@ -108,25 +110,22 @@ def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
     declared = read_ties(name, path, data)
     clock, pairs = read_clock(name, path, data, inputs, outputs)
     balanced = read_balanced(name, path, data, (*inputs, *outputs, clock))
+    return path, Cell(name, kind, inputs, outputs, 0.0, 0.0, declared, clock, pairs, balanced)
 
+
+def load(name: str, root: Path = ROOT, lef: Path | None = None) -> Cell:
+    _, cell = read_description(name, root)
     lef = lef or root / "lef" / f"{name}.lef"
     if not lef.exists():
         raise CellError(f"cell {name}: no LEF {lef}")
     width, height = lef_size(lef)
-    return Cell(name, kind, inputs, outputs, width, height, declared, clock, pairs, balanced)
+    return dataclasses.replace(cell, width=width, height=height)
 
 
 def net_pairs(name: str, root: Path = ROOT) -> tuple[Path, str, tuple, tuple]:
     """Description, kind, port pairs and balanced internal pairs, without the LEF."""
-    path, data = description(name, root)
-    kind = data.get("kind")
-    if kind not in KINDS:
-        raise CellError(f"cell {name}: {path}: kind {kind!r} is not one of {', '.join(KINDS)}")
-    inputs = tuple(data.get("inputs", ()))
-    outputs = dict(data.get("outputs", {}))
-    clock, pairs = read_clock(name, path, data, inputs, outputs)
-    balanced = read_balanced(name, path, data, (*inputs, *outputs, clock))
-    return path, kind, pairs, balanced
+    path, cell = read_description(name, root)
+    return path, cell.kind, cell.pairs, cell.balanced
 
 
 def read_clock(name: str, path: Path, data: dict, inputs: tuple, outputs: dict):
