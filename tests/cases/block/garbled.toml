@@ -1,0 +1,7 @@
+# the gate list is never closed
+block = "atr_case"
+clock = "CLK"
+inputs  = ["a", "b"]
+outputs = ["p"]
+gates = [
+    { cell = "atr_sabl_xor2_1", instance = "g1", A = "a", B = "b", Y = "p" },

@@ -1,0 +1,6 @@
+# a block with no gates
+block = "atr_case"
+clock = "CLK"
+inputs  = ["a"]
+outputs = ["a"]
+gates = []

@@ -1,0 +1,9 @@
+# g2 names a cell that the library does not have
+block = "atr_case"
+clock = "CLK"
+inputs  = ["a", "b", "c"]
+outputs = ["q"]
+gates = [
+    { cell = "atr_sabl_xor2_1",  instance = "g1", A = "a", B = "b", Y = "p" },
+    { cell = "atr_sabl_nand2_1", instance = "g2", A = "p", B = "c", Y = "q" },
+]

@@ -1,0 +1,8 @@
+# "gate" for "gates"
+block = "atr_case"
+clock = "CLK"
+inputs  = ["a", "b"]
+outputs = ["p"]
+gate = [
+    { cell = "atr_sabl_xor2_1", instance = "g1", A = "a", B = "b", Y = "p" },
+]
