@@ -9,7 +9,7 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        between views summary compare test signoff pending check clean
+        network between views summary compare test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -59,6 +59,10 @@ pairs:
 # NED of the AND2 against its input offset, to build/offset and doc/figures
 offset:
 	$(PYTHON) -m atrail.offset -j $(JOBS) $(addprefix --corner ,$(CORNERS)) atr_sabl_and2_1
+
+# netlist and net pairs of the S-box block, from its network description
+network:
+	$(PYTHON) -m atrail.block block/network.toml --out block
 
 # each table read between grid points against ngspice
 between:
