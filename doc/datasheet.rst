@@ -2123,3 +2123,96 @@ tt). Its rails rise about one CLK-to-output delay after CLK and have the
 buffer's own slew, which no single offset of the sweep reproduces. The sweep
 is therefore a study of the mechanism of R7, and the bench gives the
 signed-off figures.
+
+8. Block
+========
+
+8.1 Network
+-----------
+
+The block atr_sbox adds a 4-bit key to 4-bit data and passes the sum through
+S4, the 4-bit S-box of SKINNY-64 ("The SKINNY Family of Block Ciphers and Its
+Low-Latency Variant MANTIS", section 2.2). Its designers define S4 as four
+rounds of x0 ^ NOR(x3, x2) on the bits (x3, x2, x1, x0), with the bits rotated
+left after each of the first three rounds. Each NOR is an atr_sabl_and2_1 that
+takes its two input pairs with the rails swapped, and each XOR is an
+atr_sabl_xor2_1. Every signal X is a dual-rail pair carried on the nets X
+(true) and X_n (false), and every SABL output is low in precharge, so the
+gates cascade within one evaluation. The longest chain is five gates in
+series (a key-addition XOR, then the NOR and XOR of round 0 and of round 2
+or 3). The network is described in block/network.toml, from which ``make
+network`` (``python3 -m atrail.block block/network.toml --out block``) writes
+the structural netlist block/atr_sbox.v and the list of its 20 net pairs,
+block/atr_sbox.pairs.
+
+The ports of the block are listed below. Bit 0 is the least significant.
+
+.. list-table:: Ports of atr_sbox
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - precharge while low, evaluation while high
+   * - d0 to d3, d0_n to d3_n
+     - input
+     - data, precharged dual-rail pairs
+   * - k0 to k3, k0_n to k3_n
+     - input
+     - key, precharged dual-rail pairs
+   * - y0 to y3, y0_n to y3_n
+     - output
+     - S4(d ^ k), precharged dual-rail pairs
+   * - capture
+     - output
+     - !CLK, static
+   * - tie_hi, tie_lo
+     - output
+     - 1 and 0, static
+
+The gates of the network are listed below, with the signal each one drives.
+A leading ! marks a pair taken with its rails swapped.
+
+.. list-table:: Gates of atr_sbox
+   :header-rows: 1
+   :widths: 22 22 56
+
+   * - instance
+     - cell
+     - function
+   * - add0 to add3
+     - atr_sabl_xor2_1
+     - xi = di ^ ki
+   * - round0_nor, round0_xor
+     - atr_sabl_and2_1, atr_sabl_xor2_1
+     - t0 = !x3 & !x2, y3 = x0 ^ t0
+   * - round1_nor, round1_xor
+     - atr_sabl_and2_1, atr_sabl_xor2_1
+     - t1 = !x2 & !x1, y2 = x3 ^ t1
+   * - round2_nor, round2_xor
+     - atr_sabl_and2_1, atr_sabl_xor2_1
+     - t2 = !x1 & !y3, y1 = x2 ^ t2
+   * - round3_nor, round3_xor
+     - atr_sabl_and2_1, atr_sabl_xor2_1
+     - t3 = !y3 & !y2, y0 = x1 ^ t3
+   * - capture_driver
+     - atr_inv_1
+     - capture = !CLK
+   * - tie
+     - atr_conb_1
+     - tie_hi = 1, tie_lo = 0
+
+The block contains eight atr_sabl_xor2_1, four atr_sabl_and2_1, one atr_inv_1
+and one atr_conb_1, and the two static cells are kept off every rail pair.
+capture rises as CLK falls, to clock a static register that takes the
+outputs. The outputs hold until one precharge delay after CLK falls, so that
+register's hold time must fit inside the precharge delay less the inverter's
+delay. The tie cell gives the next stage its constants, to avoid wiring a
+gate input straight to a supply rail. tests/test_block.py evaluates the
+written netlist for all 256 data and key values against the published S4
+table. It checks that exactly one rail of every pair rises in evaluation and
+that every rail is low in precharge, and runs the same vectors through the
+cell models in Icarus Verilog.
