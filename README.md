@@ -40,6 +40,7 @@ replaced by another one.
     make pairs    # extracted capacitance of every declared net pair of the SABL gates
     make offset   # NED of the AND2 against the delay from CLK to its input edges
     python3 -m atrail.ned CELL --corner tt   # nominal NED of a SABL gate on its extracted netlist
+    python3 -m atrail.routed NETLIST PAIRS   # driver and loads of every rail pair of a routed netlist
     make check    # the test command: rebuild into build/, run the tests and the sign-off
 
 `make` writes the committed views (lef/, lib/, verilog/) and the template's
