@@ -29,6 +29,7 @@ KEYWORDS = {
 TOKEN = re.compile(r"""
       (?P<space>\s+)
     | (?P<comment>//[^\n]*|/\*.*?\*/)
+    | (?P<directive>`(?:timescale|default_nettype)\b[^\n]*)
     | (?P<escaped>\\\S+)
     | (?P<constant>\d*'[sS]?[bBoOdDhH]\s*[0-9a-fA-FxXzZ_?]+)
     | (?P<number>\d+)
@@ -93,7 +94,7 @@ def tokens(path: Path, text: str) -> list[Token]:
                 raise RouteError(f"{path}:{line}: comment is never closed")
             raise RouteError(f"{path}:{line}: unexpected character {text[position]!r}")
         kind = match.lastgroup
-        if kind not in ("space", "comment"):
+        if kind not in ("space", "comment", "directive"):
             found.append(Token(kind, match.group(), line))
         line += match.group().count("\n")
         position = match.end()

@@ -366,3 +366,20 @@ def test_missing_pairs_file_fails(tmp_path, capsys):
 
     status, _, error = run(capsys, CLEAN, tmp_path)
     assert status == 1 and f"error: {tmp_path} cannot be read" in error
+
+
+def test_generated_block_netlist_passes(capsys):
+    netlist, pairs = ROOT / "block" / "atr_sbox.v", ROOT / "block" / "atr_sbox.pairs"
+    assert routed.main([str(netlist), str(pairs), "--top", "atr_sbox"]) == 0
+    assert "all 20 pairs pass" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("directive, status", [
+    ("`timescale 1ns/1ps", 0), ("`default_nettype none", 0), ("`define WIDTH 4", 1),
+])
+def test_compiler_directives(tmp_path, capsys, directive, status):
+    text = (ROOT / "block" / "atr_sbox.v").read_text()
+    text = re.sub(r"^`.*$", "", text, flags=re.M)
+    netlist = tmp_path / "block.v"
+    netlist.write_text(directive + "\n" + text)
+    assert routed.main([str(netlist), str(ROOT / "block" / "atr_sbox.pairs"), "--top", "atr_sbox"]) == status
