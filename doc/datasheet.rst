@@ -1293,9 +1293,10 @@ in the pending list (design review, finding B1).
 The library is signed off by `signoff run signoff/atr.toml`, which CI runs whole
 after rebuilding every view. The run of 2026-12-20 on a clean clone ended SIGNOFF
 OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, spec, rebuilt and
-faults passed for the five cells. The arcs check passed every item but the four
-holds of section 4.2 (design review S1), which stand in the pending list, and
-the routed check is open because no block is routed yet.
+faults passed for the five cells, with the four NED rows of section 5.6 and
+seven planted faults. The arcs check passed every item but the four holds of
+section 4.2 (design review S1), which stand in the pending list, and the
+routed check is open because no block is routed yet.
 
 The tap has no logic, so its stated bench stands in for the logic and arcs
 checks. The bench (`python3 -m atrail.ties atr_tap_1`) extracts the built GDS of
@@ -1310,63 +1311,74 @@ tap_ntap_to_vgnd show that each row catches such a tap. The check reads
 connectivity only, so the size of a tap and its resistance are not judged.
 
 The stage times below were printed by `make check` in two CI runs of
-2026-12-20 on this machine, each on a clean clone of commit 130e3e6 with an
-empty HOME. The two ran side by side, one under `taskset -c 0-5` (six cores)
-and one under `taskset -c 6,7` (two cores), so each shared the memory of the
-machine with the other. The budgets are those of the plan for two cores.
+2026-12-20 on this machine, each on a clean clone with an empty HOME. The
+first ran on all eight cores (commit 1569a25), the second under `taskset -c
+6,7` (commit fcdbe56, which differs only in how the cell descriptions are
+read). Light work of other jobs ran beside both. The budgets are those of the
+plan for two cores.
 
 .. list-table:: Stage times of make check (s)
    :header-rows: 1
    :widths: 28 18 18 36
 
    * - stage
-     - 6 cores
+     - 8 cores
      - 2 cores
      - budget (2 cores)
    * - install (.ci/run)
-     - 17
-     - 16
+     - 15
+     - 12
      - 180
    * - netlist, layout, extract (5 cells)
-     - 7.3
-     - 8.4
+     - 6.9
+     - 6.4
      - 120 (11 cells)
    * - characterise (tt, ss)
-     - 190.1
-     - 567.0
+     - 126.1
+     - 494.5
      - 600
    * - verilog
      - 0.2
      - 0.2
      - (in characterise)
-   * - between
-     - 6.9
-     - 14.3
+   * - pairs
+     - 0.2
+     - 0.2
      - none set
+   * - between
+     - 3.7
+     - 13.4
+     - none set
+   * - balance (tt, ss)
+     - 39.7
+     - 82.7
+     - 120
    * - pytest
-     - 199.4
-     - 304.2
+     - 202.6
+     - 381.0
      - 120
    * - signoff run, with faults
-     - 95.0
-     - 99.0
+     - 70.8
+     - 167.4
      - 1200, replaced by the measured 83.4 of the first release
    * - whole CI run
-     - 520
-     - 1013
+     - 472
+     - 1165
      - 3600
 
 The SABL gates take almost all of the characterisation, because the static
 cells took 7.1 s on two cores in the first release. Each corner runs eight
 grid decks and 64 constraint and pulse-width searches of 15 transients each
 for the two gates, and the clocked decks run at reltol 1e-5 for this reason
-(section 4.2). pytest exceeds its two-core line by 184 s. Most of it is the comparison
-of 30 Monte Carlo runs of the whole kit library against the trimmed include,
-at about 5 s of model loading a run, the 1000-device mismatch comparison, and
-now the second simulations of the SABL gates (tests/test_clocked.py, about
-20 s) and the NED deck's tests (about 16 s). The signoff run grew past the
-83.4 s of the first release with the SABL gates' arcs and a fourth fault. The
-whole check stays far inside the 60 minutes that CI allows.
+(section 4.2). The balance stage runs four decks (both modes at tt and ss).
+pytest exceeds its two-core line by 261 s. Most of it is the comparison of 30
+Monte Carlo runs of the whole kit library against the trimmed include, at
+about 5 s of model loading a run, the 1000-device mismatch comparison, the
+second simulations of the SABL gates (tests/test_clocked.py, about 20 s), the
+NED deck's and the offset sweep's tests, and now the balance bench's second
+integration and wire-fault checks (about 30 s). The signoff run grew with the
+balance bench at two corners and three more faults. The whole check stays
+inside the 60 minutes that CI allows.
 
 7. SABL AND2 pull-down network
 ==============================
