@@ -9,7 +9,7 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        between views summary compare test signoff pending check clean
+        between views summary compare platform block test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -83,6 +83,26 @@ compare: extract
 	signoff extract signoff/atr.toml $(KIT_INVERTER)
 	$(PYTHON) -m atrail.fo4 --corner tt atr_inv_1 $(KIT_INVERTER)
 	$(PYTHON) -m atrail.fo4 --corner ss atr_inv_1 $(KIT_INVERTER)
+
+# ORFS platform atr130, assembled under build/ from the kit and the views
+platform:
+	$(PYTHON) -m atrail.platform --out build/atr130
+
+# the routed block, with 6_final.odb, .gds and .v linked into build/block
+BLOCK_NETLIST ?= block/atr_sbox.v
+BLOCK_CORES   ?= 4
+BLOCK_RESULTS := build/block/results/atr130/atr_sbox/base
+
+block: platform
+	rm -rf build/block
+	mkdir -p build/block
+	$(STAGE) block $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+	    BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) NUM_CORES=$(BLOCK_CORES)
+	for view in odb gds v; do \
+	    test -f $(BLOCK_RESULTS)/6_final.$$view || exit 1; \
+	    ln -sf results/atr130/atr_sbox/base/6_final.$$view build/block/6_final.$$view; \
+	done
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:

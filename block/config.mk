@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# config.mk -- ORFS configuration of the block atr_sbox
+# ---------------------------------------------------------------------------
+BLOCK_DIR     := $(abspath $(dir $(DESIGN_CONFIG)))
+ATRAIL_ROOT   := $(abspath $(BLOCK_DIR)/..)
+BLOCK_NETLIST ?= $(BLOCK_DIR)/atr_sbox.v
+
+export DESIGN_NAME  = atr_sbox
+export PLATFORM     = atr130
+export PLATFORM_DIR = $(ATRAIL_ROOT)/build/atr130
+
+# structural netlist, no synthesis
+export VERILOG_FILES       = $(BLOCK_NETLIST)
+export SYNTH_NETLIST_FILES = $(BLOCK_NETLIST)
+export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
+
+# core of 33.6 by 33.3 um, ten rows
+export DIE_AREA  = 0 0 43.2 43.29
+export CORE_AREA = 4.8 4.995 38.4 38.295
+export PLACE_DENSITY = 0.45
+
+# signal nets as written
+export PRE_FLOORPLAN_TCL      = $(BLOCK_DIR)/keep.tcl
+export SKIP_REPAIR_TIE_FANOUT = 1
+export REMOVE_ABC_BUFFERS     = 1
+export GPL_TIMING_DRIVEN      = 0
+export DONT_BUFFER_PORTS      = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export SKIP_GATE_CLONING      = 1
+export SKIP_PIN_SWAP          = 1
+export SKIP_LAST_GASP         = 1
+
+# no diode cell in the library
+export SKIP_ANTENNA_REPAIR          = 1
+export SKIP_ANTENNA_REPAIR_PRE_GRT  = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
+export OR_SEED = 1
