@@ -93,16 +93,21 @@ BLOCK_NETLIST ?= block/atr_sbox.v
 BLOCK_CORES   ?= 4
 BLOCK_RESULTS := build/block/results/atr130/atr_sbox/base
 
+# Yosys only reads and writes the netlist back, without synthesis, because
+# OpenSTA's Verilog reader takes no "input wire" declarations.
 block: platform
 	rm -rf build/block
 	mkdir -p build/block
+	yosys -q -p "read_liberty -lib build/atr130/lib/atr__tt_025C_1v80.lib; \
+	    read_verilog $(BLOCK_NETLIST); hierarchy -check -top atr_sbox; \
+	    write_verilog -noattr -noexpr -nohex -nodec build/block/atr_sbox.v"
 	$(STAGE) block $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile \
-	    DESIGN_CONFIG=$(CURDIR)/block/config.mk \
-	    BLOCK_NETLIST=$(abspath $(BLOCK_NETLIST)) NUM_CORES=$(BLOCK_CORES)
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(BLOCK_CORES)
 	for view in odb gds v; do \
 	    test -f $(BLOCK_RESULTS)/6_final.$$view || exit 1; \
 	    ln -sf results/atr130/atr_sbox/base/6_final.$$view build/block/6_final.$$view; \
 	done
+	$(PYTHON) -m atrail.kept build/block/atr_sbox.v build/block/6_final.v --clock CLK
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:

@@ -3,20 +3,19 @@
 # ---------------------------------------------------------------------------
 BLOCK_DIR     := $(abspath $(dir $(DESIGN_CONFIG)))
 ATRAIL_ROOT   := $(abspath $(BLOCK_DIR)/..)
-BLOCK_NETLIST ?= $(BLOCK_DIR)/atr_sbox.v
 
 export DESIGN_NAME  = atr_sbox
 export PLATFORM     = atr130
 export PLATFORM_DIR = $(ATRAIL_ROOT)/build/atr130
 
-# structural netlist, no synthesis
-export VERILOG_FILES       = $(BLOCK_NETLIST)
-export SYNTH_NETLIST_FILES = $(BLOCK_NETLIST)
+# structural netlist, no synthesis; make block writes it from block/atr_sbox.v
+export VERILOG_FILES       = $(ATRAIL_ROOT)/build/block/atr_sbox.v
+export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
 export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
 
-# core of 33.6 by 33.3 um, ten rows
-export DIE_AREA  = 0 0 43.2 43.29
-export CORE_AREA = 4.8 4.995 38.4 38.295
+# core of 33.6 by 33.3 um, ten rows, on whole sites and rows
+export DIE_AREA  = 0 0 43.2 46.62
+export CORE_AREA = 4.8 6.66 38.4 39.96
 export PLACE_DENSITY = 0.45
 
 # signal nets as written

@@ -5,12 +5,11 @@
 # Every net but the clock's is marked dont_touch before the floorplan, so
 # that repair_design cannot buffer or split one rail of a dual-rail pair.
 # The clock net stays free for CTS, which buffers it with the clock buffer.
+# A clock source is a port here, and a port's net has the port's name.
 set clock_nets {}
 foreach clock [all_clocks] {
   foreach source [get_property $clock sources] {
-    foreach net [get_nets -quiet -of_objects $source] {
-      lappend clock_nets [get_full_name $net]
-    }
+    lappend clock_nets [get_full_name $source]
   }
 }
 
