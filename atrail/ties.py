@@ -18,7 +18,8 @@ MAGIC_SECONDS = 120
 
 # .ext lines that carry nothing about which labels share a net
 UNUSED = {"timestamp", "version", "style", "scale", "resistclasses", "parameters",
-          "cap", "subcap", "device", "fet", "attr", "resist", "distance", "rnode", "adjust"}
+          "cap", "subcap", "attr", "resist", "distance", "rnode", "adjust"}
+DEVICES = {"device", "fet"}
 HIERARCHY = {"use", "merge", "killnode", "abstract"}
 
 
@@ -84,6 +85,7 @@ class Extraction:
     path: Path
     ports: dict[str, set[str]]
     nets: tuple[frozenset[str], ...]
+    devices: int = 0
 
     def net(self, name: str) -> frozenset[str]:
         for net in self.nets:
@@ -116,6 +118,7 @@ def read_ext(path: Path, cell: str) -> Extraction:
 
     ports: dict[str, set[str]] = {}
     tech = None
+    devices = 0
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         where = f"cell {cell}: {path} line {number}"
         try:
@@ -137,6 +140,8 @@ def read_ext(path: Path, cell: str) -> Extraction:
             root(tokens[1])
         elif keyword == "equiv" and len(tokens) == 3:
             parent[root(tokens[1])] = root(tokens[2])
+        elif keyword in DEVICES and len(tokens) >= 3:
+            devices += 1
 
         # everything else
         elif keyword in HIERARCHY:
@@ -156,7 +161,7 @@ def read_ext(path: Path, cell: str) -> Extraction:
     for name in parent:
         groups.setdefault(root(name), set()).add(name)
     nets = tuple(frozenset(names) for names in groups.values())
-    return Extraction(path, ports, nets)
+    return Extraction(path, ports, nets, devices)
 
 
 # ---------------------------------------------------------------------------
@@ -167,13 +172,8 @@ def read_ext(path: Path, cell: str) -> Extraction:
 class Verdict:
     cell: str
     path: Path
-    wells_tied: bool
-    supplies_apart: bool
+    figures: dict[str, int]
     findings: tuple[str, ...]
-
-    @property
-    def figures(self) -> dict[str, int]:
-        return {"wells_tied": int(self.wells_tied), "supplies_apart": int(self.supplies_apart)}
 
 
 def judge(cell: str, ties: dict[str, str], extraction: Extraction) -> Verdict:
@@ -207,7 +207,42 @@ def judge(cell: str, ties: dict[str, str], extraction: Extraction) -> Verdict:
         if len({ties.get(port, port) for port in held}) > 1:
             supplies_apart = False
             findings.append(f"{', '.join(held)} are one net")
-    return Verdict(cell, path, wells_tied, supplies_apart, tuple(findings))
+    figures = {"wells_tied": int(wells_tied), "supplies_apart": int(supplies_apart)}
+    return Verdict(cell, path, figures, tuple(findings))
+
+
+def judge_fill(cell: str, extraction: Extraction) -> Verdict:
+    """Rails apart, each well on a net of its own, and no device."""
+    path = extraction.path
+    for name in cells.SUPPLIES:
+        if name not in extraction.ports:
+            raise TiesError(f"cell {cell}: {path} has no port label {name}")
+    others = sorted(set(extraction.ports) - set(cells.SUPPLIES))
+    if others:
+        raise TiesError(f"cell {cell}: {path} labels {', '.join(others)}, "
+                        "but a filler has the supply ports alone")
+    for port, layers in sorted(extraction.ports.items()):
+        on_well = bool(layers & set(WELL_LAYERS))
+        if on_well != (port in cells.WELLS):
+            where = "a well" if on_well else ", ".join(sorted(layers))
+            raise TiesError(f"cell {cell}: {path}: port {port} is labelled on {where}")
+
+    findings = []
+    rails_apart = "VGND" not in extraction.net("VPWR")
+    if not rails_apart:
+        findings.append("VPWR and VGND are one net")
+    wells_alone = True
+    for well in cells.WELLS:
+        joined = sorted(extraction.net(well) & set(extraction.ports) - {well})
+        if joined:
+            wells_alone = False
+            findings.append(f"{well} is joined to {', '.join(joined)}")
+    if extraction.devices:
+        findings.append(f"{extraction.devices} device{'' if extraction.devices == 1 else 's'} extracted")
+
+    figures = {"rails_apart": int(rails_apart), "wells_alone": int(wells_alone),
+               "devices": extraction.devices}
+    return Verdict(cell, path, figures, tuple(findings))
 
 
 def declared(cell: str, root: Path = cells.ROOT) -> dict[str, str]:
@@ -232,11 +267,17 @@ def same_ports(cell: str, extraction: Extraction, netlist: Path) -> None:
 
 def check(cell: str, build: Path = flow.BUILD, root: Path = cells.ROOT,
           netlist: Path | None = None, run: Path | None = None) -> Verdict:
-    ties = declared(cell, root)
+    """A filler is judged to tie nothing, any other cell to tie what it declares."""
+    path, data = cells.description(cell, root)
+    filler = data.get("kind") == "fill"
+    if filler and cells.read_ties(cell, path, data):
+        raise TiesError(f"cell {cell}: {path} declares ties, which a filler must not have")
+    ties = None if filler else declared(cell, root)
+
     extraction = read_ext(extract(cell, build, run), cell)
     if netlist is not None:
         same_ports(cell, extraction, netlist)
-    return judge(cell, ties, extraction)
+    return judge_fill(cell, extraction) if filler else judge(cell, ties, extraction)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -204,3 +204,112 @@ def test_well_label_on_metal_fails(tap_ext, tmp_path):
 def test_undeclared_well_fails(tap_ext, tmp_path):
     with pytest.raises(ties.TiesError, match="port VNB is drawn on a well, and the cell declares no tie"):
         ties.judge(TAP, {"VPB": "VPWR"}, extraction(tap_ext, tmp_path))
+
+
+# ---------------------------------------------------------------------------
+# the filler
+# ---------------------------------------------------------------------------
+FILL = "atr_fill_1"
+
+
+@pytest.fixture(scope="module")
+def fill_ext(tmp_path_factory):
+    build = tmp_path_factory.mktemp("fill")
+    flow.layout(FILL, build=build)
+    return ties.extract(FILL, build=build, run=build / "extract").read_text()
+
+
+def drawn_fill(tmp_path, monkeypatch, script):
+    """Build the filler from a case script in a copy of its cell folder."""
+    root = tmp_path / "project"
+    shutil.copytree(ROOT / "cells" / FILL, root / "cells" / FILL)
+    shutil.copytree(ROOT / "tech", root / "tech")
+    shutil.copy(CASES / script, root / "cells" / FILL / f"{FILL}.tcl")
+    monkeypatch.setattr(flow, "ROOT", root)
+    build = tmp_path / "build"
+    flow.layout(FILL, build=build)
+    return root, build
+
+
+def fill_extraction(text: str, folder: Path) -> ties.Extraction:
+    path = folder / "fill.ext"
+    path.write_text(text)
+    return ties.read_ext(path, FILL)
+
+
+def test_fill_ties_nothing(fill_ext, tmp_path, capsys):
+    build = tmp_path / "build"
+    flow.layout(FILL, build=build)
+    command = [FILL, "--build", str(build), "--run", str(tmp_path / "run"),
+               "--netlist", str(CASES / "atr_fill_1.spice")]
+    assert ties.main(command) == 0
+    assert capsys.readouterr() == ("rails_apart = 1\nwells_alone = 1\ndevices = 0\n", "")
+
+    fill = fill_extraction(fill_ext, tmp_path)
+    assert fill.ports == {"VPB": {"nw"}, "VPWR": {"m1"}, "VNB": {"pw"}, "VGND": {"m1"}}
+    assert fill.net("VPB") == {"VPB"} and fill.net("VNB") == {"VNB"}
+
+
+@pytest.mark.parametrize("script, figures, findings", [
+    ("atr_fill_1_rails_shorted.tcl", {"rails_apart": 0, "wells_alone": 1, "devices": 0},
+     ("VPWR and VGND are one net",)),
+    ("atr_fill_1_wells_tied.tcl", {"rails_apart": 1, "wells_alone": 0, "devices": 0},
+     ("VPB is joined to VPWR", "VNB is joined to VGND")),
+    ("atr_fill_1_device.tcl", {"rails_apart": 1, "wells_alone": 1, "devices": 1},
+     ("1 device extracted",)),
+])
+def test_drawn_fill_fault_fails(script, figures, findings, tmp_path, monkeypatch):
+    root, build = drawn_fill(tmp_path, monkeypatch, script)
+    verdict = ties.check(FILL, build=build, root=root)
+    assert verdict.figures == figures
+    assert verdict.findings == findings
+
+
+@pytest.mark.parametrize("joined, findings", [
+    ('equiv "VPB" "VNB"\n', ("VPB is joined to VNB", "VNB is joined to VPB")),
+    ('equiv "VNB" "VGND"\n', ("VNB is joined to VGND",)),
+])
+def test_fill_well_joined_in_either_order_fails(joined, findings, fill_ext, tmp_path):
+    verdict = ties.judge_fill(FILL, fill_extraction(fill_ext + joined, tmp_path))
+    assert verdict.figures == {"rails_apart": 1, "wells_alone": 0, "devices": 0}
+    assert verdict.findings == findings
+
+
+def test_fill_devices_are_counted(fill_ext, tmp_path):
+    device = "device msubckt sky130_fd_pr__nfet_01v8 30 126 31 127 l=30 w=130\n"
+    verdict = ties.judge_fill(FILL, fill_extraction(fill_ext + 2 * device, tmp_path))
+    assert verdict.figures["devices"] == 2
+    assert verdict.findings == ("2 devices extracted",)
+
+
+def test_fill_device_line_cut_short_fails(fill_ext, tmp_path):
+    with pytest.raises(ties.TiesError, match=r"cell atr_fill_1: .*line \d+: cannot read 'device'"):
+        fill_extraction(fill_ext + "device\n", tmp_path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace(line_of(text, 'port "VNB"') + "\n", ""), "has no port label VNB"),
+    (lambda text: text + 'port "A" 5 0 0 96 100 li\n', "labels A, but a filler has the supply ports alone"),
+    (lambda text: text.replace(line_of(text, 'port "VPB"'),
+                               line_of(text, 'port "VPB"').replace(" nw", " m1")),
+     "port VPB is labelled on m1"),
+    (lambda text: text.replace(line_of(text, 'port "VGND"'),
+                               line_of(text, 'port "VGND"').replace(" m1", " pw")),
+     "port VGND is labelled on a well"),
+])
+def test_fill_with_odd_labels_is_refused(edit, message, fill_ext, tmp_path):
+    with pytest.raises(ties.TiesError, match=f"cell atr_fill_1: .*{message}"):
+        ties.judge_fill(FILL, fill_extraction(edit(fill_ext), tmp_path))
+
+
+def test_fill_that_declares_ties_is_refused(tmp_path, monkeypatch):
+    root, build = drawn_fill(tmp_path, monkeypatch, "atr_fill_1_wells_tied.tcl")
+    description = root / "cells" / FILL / f"{FILL}.toml"
+    description.write_text(description.read_text() + '\n[ties]\nVPB = "VPWR"\n')
+    with pytest.raises(ties.TiesError, match="atr_fill_1.toml declares ties, which a filler must not have"):
+        ties.check(FILL, build=build, root=root)
+
+
+def test_fill_missing_layout_fails(tmp_path, capsys):
+    assert ties.main([FILL, "--build", str(tmp_path)]) == 1
+    assert "error: cell atr_fill_1: no layout" in capsys.readouterr().err
