@@ -68,8 +68,8 @@ class BalanceError(RuntimeError):
 # deck
 # ---------------------------------------------------------------------------
 def sabl_cells() -> list[cells.Cell]:
-    found = [cells.load(name) for name in flow.cells()]
-    return [cell for cell in found if cell.kind == "sabl"]
+    names = [name for name in flow.cells() if cells.read_description(name)[1].kind == "sabl"]
+    return [cells.load(name) for name in names]
 
 
 def prefix(cell: cells.Cell) -> str:

@@ -55,7 +55,8 @@ class Model:
 
 
 def load(name: str, library: libread.Library, root: Path = ROOT) -> Model:
-    description = cells.load(name, root)
+    # A model needs no size, so the committed LEF, which a new cell lacks, is not read.
+    _, description = cells.read_description(name, root)
     try:
         liberty = library.cell(name)
     except libread.LibertyError:
