@@ -76,13 +76,17 @@ summary:
 	$(PYTHON) -m atrail.summary --lib lib/atr__tt_025C_1v80.lib \
 	    --data lib/atr__tt_025C_1v80.data_to_output.txt $(CELLS)
 
-# atr_inv_1 against the kit's inverter in one fan-out-of-four bench
+# atr_inv_1 against the kit's inverter at a fan-out of four, and the clock
+# driver against the kit's clock buffer into sixteen atr_inv_1
 KIT_INVERTER := sky130_fd_sc_hd__inv_1
+KIT_CLKBUF   := sky130_fd_sc_hd__clkbuf_4
 
 compare: extract
-	signoff extract signoff/atr.toml $(KIT_INVERTER)
+	signoff extract signoff/atr.toml $(KIT_INVERTER) $(KIT_CLKBUF)
 	$(PYTHON) -m atrail.fo4 --corner tt atr_inv_1 $(KIT_INVERTER)
 	$(PYTHON) -m atrail.fo4 --corner ss atr_inv_1 $(KIT_INVERTER)
+	$(PYTHON) -m atrail.drive --corner tt atr_clkbuf_4 $(KIT_CLKBUF)
+	$(PYTHON) -m atrail.drive --corner ss atr_clkbuf_4 $(KIT_CLKBUF)
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:
