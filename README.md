@@ -8,16 +8,19 @@ block needs around them. Every cell is drawn in Magic on its own 3.33 um row
 template from an xschem schematic, extracted by the sign-off tool, and
 characterised by the project's own ngspice runs on that extracted netlist.
 
-This release holds the row template, the first row cells, the two SABL
-gates and the balance bench that bounds their NED.
+This release holds the row template, the row cells with the precharge clock
+driver and the filler, the two SABL gates and the balance bench that bounds
+their NED.
 
 The cells of this release are listed below.
 
-| cell       | kind   | function                              | size (um)   |
-|------------|--------|---------------------------------------|-------------|
-| atr_inv_1  | static | Y = !A                                | 0.96 x 3.33 |
-| atr_conb_1 | tie    | HI = 1, LO = 0                        | 1.44 x 3.33 |
-| atr_tap_1  | tap    | ties nwell to VPWR, substrate to VGND | 0.48 x 3.33 |
+| cell         | kind   | function                              | size (um)   |
+|--------------|--------|---------------------------------------|-------------|
+| atr_inv_1    | static | Y = !A                                | 0.96 x 3.33 |
+| atr_clkbuf_4 | static | X = A, balanced rise and fall, drives the precharge clock | 3.36 x 3.33 |
+| atr_conb_1   | tie    | HI = 1, LO = 0                        | 1.44 x 3.33 |
+| atr_tap_1    | tap    | ties nwell to VPWR, substrate to VGND | 0.48 x 3.33 |
+| atr_fill_1   | fill   | rails and wells only, no device       | 0.48 x 3.33 |
 | atr_sabl_and2_1 | sabl | Y = A & B, Y_N = !(A & B) in evaluation, both low in precharge | 11.04 x 3.33 |
 | atr_sabl_xor2_1 | sabl | Y = A ^ B, Y_N = !(A ^ B) in evaluation, both low in precharge | 10.08 x 3.33 |
 
@@ -36,6 +39,7 @@ replaced by another one.
     make          # refresh the template, rebuild every cell, extract, characterise, write the views
     make between  # read every Liberty table between grid points against ngspice
     make summary  # area, delay, energy and leakage of each cell; SABL gates at a fan-out of four
+    make compare  # atr_inv_1 at a fan-out of four and atr_clkbuf_4 into sixteen atr_inv_1, against the kit's cells
     make balance  # balance bench of the SABL gates: T1 to T4 and the energy matrix, CSV in build/balance
     make pairs    # extracted capacitance of every declared net pair of the SABL gates
     make offset   # NED of the AND2 against the delay from CLK to its input edges
