@@ -79,8 +79,9 @@ def clock_tree(routed: dict[str, Instance], clocks: set[str],
             if instance.master not in buffers:
                 continue
             source, drain = buffers[instance.master]
-            if instance.pins.get(source) in tree and instance.pins.get(drain) not in tree:
-                tree.add(instance.pins[drain])
+            output = instance.pins.get(drain)
+            if instance.pins.get(source) in tree and output and output not in tree:
+                tree.add(output)
                 grown = True
     return tree
 

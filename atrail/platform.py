@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE_FILES = ("config.mk", "pdn.tcl", "tapcell.tcl", "make_tracks.tcl")
+TEMPLATE_FILES = ("config.mk", "buffers.tcl", "pdn.tcl", "tapcell.tcl", "make_tracks.tcl")
 KIT_PLATFORM = "sky130hs"
 KIT_TECH_LEF = "lef/sky130_fd_sc_hs.tlef"
 KIT_FILES = ("setRC.tcl", "rcx_patterns.rules", "sky130hs.lyt", "sky130hs.lyp")

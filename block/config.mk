@@ -20,6 +20,8 @@ export PLACE_DENSITY = 0.45
 
 # signal nets as written
 export PRE_FLOORPLAN_TCL      = $(BLOCK_DIR)/keep.tcl
+export PRE_CTS_TCL            = $(BLOCK_DIR)/cts_before.tcl
+export POST_CTS_TCL           = $(BLOCK_DIR)/cts_after.tcl
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS     = 1
 export GPL_TIMING_DRIVEN      = 0

@@ -90,6 +90,15 @@ def test_clock_tree_taps_and_fill_keep_the_netlist(tmp_path):
     assert compare(tmp_path, ROUTED) == []
 
 
+@pytest.mark.parametrize("net, found", [
+    ("clknet_1_0__leaf_CLK", []),
+    ("x0_n", ["added atr_clkbuf_4 clkload0 is off the clock tree"]),
+])
+def test_dummy_clock_load(tmp_path, net, found):
+    routed = ROUTED.replace("endmodule", f" atr_clkbuf_4 clkload0 (.A({net}));\nendmodule")
+    assert compare(tmp_path, routed) == found
+
+
 def test_buffer_on_one_rail(tmp_path):
     routed = ROUTED.replace(" atr_sabl_and2_1 round0 (.A(x0),",
                             " atr_clkbuf_4 rebuffer1 (.A(x0),\n    .X(net1));\n"

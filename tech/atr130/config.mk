@@ -30,6 +30,10 @@ export PDN_TCL     ?= $(PLATFORM_DIR)/pdn.tcl
 export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
 export PLACE_DENSITY ?= 0.50
 
+# steps that look for a buffer
+export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/buffers.tcl
+export PRE_CTS_TCL    ?= $(PLATFORM_DIR)/buffers.tcl
+
 # route
 export MIN_ROUTING_LAYER     = met1
 export MIN_CLK_ROUTING_LAYER = met3
