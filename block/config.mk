@@ -22,6 +22,11 @@ export PLACE_DENSITY = 0.45
 export PRE_FLOORPLAN_TCL      = $(BLOCK_DIR)/keep.tcl
 export PRE_CTS_TCL            = $(BLOCK_DIR)/cts_before.tcl
 export POST_CTS_TCL           = $(BLOCK_DIR)/cts_after.tcl
+
+# The flow's own CTS arguments, less dummy loads, which CTS otherwise takes
+# from any cell (an atr_inv_1 hanging on a leaf net).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list $(CTS_BUF_LIST) \
+                  -dont_use_dummy_load
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS     = 1
 export GPL_TIMING_DRIVEN      = 0
