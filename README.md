@@ -53,7 +53,9 @@ replaced by another one.
 assembles from the kit's sky130hs technology LEF, the cell views and the
 templates in tech/atr130. The structural netlist is placed and routed as
 written, and `python3 -m atrail.kept` fails the target when the routed netlist
-differs from it other than by taps, fillers and the clock tree.
+differs from it other than by taps, fillers and the clock tree. Until the
+block's netlist lands, `make block BLOCK_NETLIST=tests/cases/atr_sbox_standin.v`
+routes a small stand-in of SABL gates in the same port style.
 
 `make` writes the committed views (lef/, lib/, verilog/) and the template's
 Magic procedures (tech/template.tcl) from the build. `make check` writes only
