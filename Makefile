@@ -9,7 +9,7 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        network between views summary compare test signoff pending check clean
+        network between views summary compare platform block test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -80,13 +80,44 @@ summary:
 	$(PYTHON) -m atrail.summary --lib lib/atr__tt_025C_1v80.lib \
 	    --data lib/atr__tt_025C_1v80.data_to_output.txt $(CELLS)
 
-# atr_inv_1 against the kit's inverter in one fan-out-of-four bench
+# atr_inv_1 against the kit's inverter at a fan-out of four, and the clock
+# driver against the kit's clock buffer into sixteen atr_inv_1
 KIT_INVERTER := sky130_fd_sc_hd__inv_1
+KIT_CLKBUF   := sky130_fd_sc_hd__clkbuf_4
 
 compare: extract
-	signoff extract signoff/atr.toml $(KIT_INVERTER)
+	signoff extract signoff/atr.toml $(KIT_INVERTER) $(KIT_CLKBUF)
 	$(PYTHON) -m atrail.fo4 --corner tt atr_inv_1 $(KIT_INVERTER)
 	$(PYTHON) -m atrail.fo4 --corner ss atr_inv_1 $(KIT_INVERTER)
+	$(PYTHON) -m atrail.drive --corner tt atr_clkbuf_4 $(KIT_CLKBUF)
+	$(PYTHON) -m atrail.drive --corner ss atr_clkbuf_4 $(KIT_CLKBUF)
+
+# ORFS platform atr130, assembled under build/ from the kit and the views
+platform:
+	$(PYTHON) -m atrail.platform --out build/atr130
+
+# the routed block, with 6_final.odb, .gds and .v linked into build/block
+BLOCK_NETLIST ?= block/atr_sbox.v
+BLOCK_CORES   ?= $(JOBS)
+BLOCK_RESULTS := build/block/results/atr130/atr_sbox/base
+
+# Yosys only reads and writes the netlist back, without synthesis, because
+# OpenSTA's Verilog reader takes no "input wire" declarations.
+block: platform
+	rm -rf build/block
+	mkdir -p build/block
+	yosys -q -p "read_liberty -lib build/atr130/lib/atr__tt_025C_1v80.lib; \
+	    read_verilog $(BLOCK_NETLIST); hierarchy -check -top atr_sbox; \
+	    write_verilog -noattr -noexpr -nohex -nodec build/block/atr_sbox.v"
+	$(STAGE) block $(MAKE) -C build/block -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(BLOCK_CORES)
+	for view in odb gds v; do \
+	    test -f $(BLOCK_RESULTS)/6_final.$$view || exit 1; \
+	    ln -sf results/atr130/atr_sbox/base/6_final.$$view build/block/6_final.$$view; \
+	done
+	$(PYTHON) -m atrail.kept build/block/atr_sbox.v build/block/6_final.v --clock CLK
+	$(STAGE) routed-pairs $(PYTHON) -m atrail.routed build/block/6_final.v block/atr_sbox.pairs \
+	    --top atr_sbox
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:
@@ -95,6 +126,7 @@ check:
 	$(MAKE) pairs
 	$(MAKE) between
 	$(MAKE) balance
+	$(MAKE) block
 	$(MAKE) test
 	$(MAKE) signoff
 	$(MAKE) pending
