@@ -17,11 +17,11 @@ from its own xschem schematic on the row template of section 2, extracted by the
 sign-off tool, and characterised by the library's own ngspice runs on that
 extracted netlist at the corners of section 4.
 
-This release holds the template, the row cells atr_tap_1, atr_inv_1 and
-atr_conb_1, and the SABL gates atr_sabl_and2_1 and atr_sabl_xor2_1. The clock
-driver, the filler, the DCVS and sequential cells, the routed block and the
-signed-off balance bench are listed in the pending list of the sign-off
-configuration until they are built.
+This release holds the template, the row cells atr_tap_1, atr_fill_1,
+atr_inv_1, atr_clkbuf_4 and atr_conb_1, the SABL gates atr_sabl_and2_1 and
+atr_sabl_xor2_1 with their balance bench, and the first routed block (section
+8). The DCVS and sequential cells are listed in the pending list of the
+sign-off configuration until they are built.
 
 2. Template
 ===========
@@ -117,6 +117,11 @@ The table below lists the cells of this release with their devices.
      - 2
      - A (in), Y (out)
      - nfet 0.65, pfet 1.00
+   * - atr_clkbuf_4
+     - 7
+     - A (in), X (out)
+     - input stage nfet 0.65, pfet 1.00; output stage nfet 2.60 and pfet
+       4.20, four fingers each
    * - atr_conb_1
      - 3
      - HI (out), LO (out)
@@ -127,6 +132,10 @@ The table below lists the cells of this release with their devices.
      - 1
      - none
      - ntap to VPWR, ptap to VGND
+   * - atr_fill_1
+     - 1
+     - none
+     - no device
    * - atr_sabl_and2_1
      - 23
      - A, A_N, B, B_N, CLK (in), Y, Y_N (out)
@@ -425,6 +434,25 @@ The gates passed DRC, abutment, LVS, PEX, LEF and original in ``signoff run
 signoff/atr.toml`` after this change, and the views and the figures of
 section 5 were rebuilt from it.
 
+3.2 Clock driver and filler
+---------------------------
+
+atr_clkbuf_4 drives the precharge clock of the SABL gates, and OpenROAD's
+clock tree synthesis builds a block's clock tree from it. Its input stage is
+drawn as atr_inv_1, so A loads its driver as atr_inv_1 does (2.55 fF). The
+output stage has four fingers of nfet 0.65 and pfet 1.05. The input stage
+rises more slowly than it falls, which delays the falling edge of X, so the
+output pull-up is wider than the ratio of atr_inv_1 (p/n 1.62 against 1.54).
+At 16 atr_inv_1 loads the rise and fall delays then agree within 4% at tt and
+ss (section 5.8). At light loads the input stage dominates, and at the middle
+table entry X rises in 116 ps and falls in 145 ps. The four gates of the
+output stage are joined by a poly bar between the diffusions, contacted
+beside the first source, and the two drains are joined on li1 across the same
+band, which forms the X pin.
+
+atr_fill_1 fills the gaps of a placed row. It holds the rails and their mcons,
+the nwell and the pwell, and no device or implant.
+
 4. Characterisation
 ===================
 
@@ -696,9 +724,19 @@ contact sits between the implant bands, beside the output strap.
      - conb_1
      - 4.80
      - 1.00
+   * - atr_clkbuf_4
+     - 11.189
+     - clkbuf_4
+     - 9.59
+     - 1.17
    * - atr_tap_1
      - 1.598
      - tapvpwrvgnd_1
+     - 1.60
+     - 1.00
+   * - atr_fill_1
+     - 1.598
+     - fill_1
      - 1.60
      - 1.00
    * - atr_sabl_and2_1
@@ -1287,16 +1325,82 @@ a SABL gate that drives another would miss the 1% evaluation limit by this
 probe. The miss stands
 in the pending list (design review, finding B1).
 
+5.8 Clock driver at sixteen loads
+---------------------------------
+
+The clock driver bench (``make compare``, atrail.drive) drives the buffer
+under test from atr_clkbuf_4 and loads it with 16 atr_inv_1, each of which
+drives four more. Both cells are the netlists that ``signoff extract``
+writes. The energy is taken from the buffer's own supply over one cycle and
+halved, so it includes charging the load. The table gives the run of
+2026-12-20 on the views of commit 000aa12, in ps and fJ.
+tests/test_drive.py holds the bench within 5% of the Liberty delays and 2% of
+its energy at tt.
+
+.. list-table:: atr_clkbuf_4 against sky130_fd_sc_hd__clkbuf_4 at sixteen loads
+   :header-rows: 1
+   :widths: 8 24 10 10 10 10 12 16 12
+
+   * - corner
+     - cell
+     - area (um2)
+     - rise
+     - fall
+     - mean
+     - rise - fall (%)
+     - X slew rise / fall
+     - energy per transition
+   * - tt
+     - atr_clkbuf_4
+     - 11.189
+     - 157.4
+     - 163.0
+     - 160.2
+     - -3.4
+     - 86.1 / 60.1
+     - 94.02
+   * - tt
+     - sky130_fd_sc_hd__clkbuf_4
+     - 7.507
+     - 205.8
+     - 203.2
+     - 204.5
+     - +1.2
+     - 118.0 / 82.8
+     - 90.26
+   * - ss
+     - atr_clkbuf_4
+     - 11.189
+     - 226.2
+     - 233.9
+     - 230.1
+     - -3.3
+     - 110.6 / 86.2
+     - 73.82
+   * - ss
+     - sky130_fd_sc_hd__clkbuf_4
+     - 7.507
+     - 320.5
+     - 314.4
+     - 317.4
+     - +1.9
+     - 161.8 / 132.0
+     - 70.72
+
+The kit's buffer has high-Vt pull-ups and a pull-down of four 0.42 um
+fingers, so it is 28% slower at tt. Most of the energy charges the load
+(about 66 fJ per transition at tt), and atr_clkbuf_4 draws 4% more in all.
+
 6. Sign-off and run times
 =========================
 
 The library is signed off by `signoff run signoff/atr.toml`, which CI runs whole
 after rebuilding every view. The run of 2026-12-20 on a clean clone ended SIGNOFF
 OPEN. drc, abutment, lvs, pex, lef, original, logic, liberty, spec, rebuilt and
-faults passed for the five cells, with the four NED rows of section 5.6 and
-seven planted faults. The arcs check passed every item but the four holds of
-section 4.2 (design review S1), which stand in the pending list, and the
-routed check is open because no block is routed yet.
+faults passed for the seven cells, with the four NED rows of section 5.6 and
+eight planted faults. The routed check passed on the block of section 8. The
+arcs check passed every item but the four holds of section 4.2 (design review
+S1), which stand in the pending list.
 
 The tap has no logic, so its stated bench stands in for the logic and arcs
 checks. The bench (`python3 -m atrail.ties atr_tap_1`) extracts the built GDS of
@@ -1309,6 +1413,15 @@ between VGND and VPWR, so that bench read 0 nA both for a tap with no ties and
 for one whose ntap was strapped to VGND. The planted faults tap_no_ties and
 tap_ntap_to_vgnd show that each row catches such a tap. The check reads
 connectivity only, so the size of a tap and its resistance are not judged.
+
+The filler has no logic either. Its stated bench (`python3 -m atrail.ties
+atr_fill_1`) extracts the built GDS in the same way. It holds VPWR and VGND on
+two nets (fill_rails_apart), the nwell (VPB) and the pwell (VNB) each on a net
+that holds no other port (fill_wells_alone), and no device in the extraction
+(fill_no_devices, at most 0). The planted fault fill_wells_tied draws the
+tap's ties into the filler, which LVS accepts, and fill_wells_alone catches
+it. A filler with shorted rails fails the lvs check first, so that case and a
+stray device are held by tests/test_ties.py on drawn cases.
 
 The stage times below were printed by `make check` in two CI runs of
 2026-12-20 on this machine, each on a clean clone with an empty HOME. The
@@ -2228,3 +2341,61 @@ written netlist for all 256 data and key values against the published S4
 table. It checks that exactly one rail of every pair rises in evaluation and
 that every rail is low in precharge, and runs the same vectors through the
 cell models in Icarus Verilog.
+
+8.2 Routed block
+----------------
+
+The block atr_sbox is placed and routed by OpenROAD-flow-scripts on the
+platform atr130. ``make block`` assembles the platform under build/ with
+``python3 -m atrail.platform``, from the sky130hs technology LEF with the site
+atr_core and the nwell and pwell layers added, the cell views of this library
+and the templates in tech/atr130. No platform or kit file is committed. The
+structural netlist is routed as written. Every signal net is marked
+dont_touch, and the flow's tie-fanout, timing-repair, port-buffer and
+post-route repair steps are switched off, so no rail of a dual-rail pair is
+buffered, resized or swapped. Only taps (atr_tap_1, which also close each
+row, at most 25.92 um apart), fillers (atr_fill_1) and the precharge clock
+tree (atr_clkbuf_4) are added. Antennas are not repaired, because the library
+has no diode cell, and the sign-off does not check them.
+
+Two checks of the project follow the flow in ``make block``. ``python3 -m
+atrail.kept`` fails when the routed netlist differs from the written one other
+than by taps, fillers and the clock tree. ``python3 -m atrail.routed`` reads
+the routed netlist and the list of net pairs, and requires that the two rails
+of every pair come from the Y and Y_N pins of one instance (or from two input
+ports), that every load pin of one rail has the other rail on its partner pin
+of the same instance (A and A_N, or swapped), that no rail meets a supply pin,
+and that every net on a paired pin is in the list. It fails on a missing net
+or partner, a net named twice and an unreadable netlist or list.
+
+The figures below come from ``make block`` on 2026-12-20 on four cores, on a
+core of 33.6 by 33.3 um.
+
+.. list-table:: Routed block atr_sbox
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - value
+   * - cells
+     - 8 atr_sabl_xor2_1, 4 atr_sabl_and2_1, 1 atr_inv_1, 1 atr_conb_1, 3
+       atr_clkbuf_4, 32 atr_tap_1, 382 atr_fill_1
+   * - cell area and utilisation
+     - 508 um2, 45% of the core
+   * - routed wirelength
+     - 813 um, 201 vias
+   * - detailed-route violations
+     - 0
+   * - pair check
+     - all 20 pairs pass
+   * - flow wall time (stage block)
+     - 106 s
+   * - signoff routed check
+     - passed: every row cell as now drawn, LVS and DRC clean
+
+OpenSTA, run by the flow on the ff form of the SABL gates, reports a worst hold
+slack of -0.096 ns (26 paths) and a worst setup slack of +3.05 ns at the 8 ns
+clock of block/constraint.sdc. The hold figures time each SABL gate as a
+register, which the cascade inside one evaluation is not (design review R2),
+and hold repair is switched off because its buffers would land on one rail.
+The cascade timing of the block is on the pending list.
