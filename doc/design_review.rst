@@ -18,8 +18,9 @@ covers it. The rows M1 to M8 come from a review of the first landed release, in
 which each finding was shown by a concrete case on the landed cells and
 characteriser. Where that test comes with a later part of the library, the row names
 the part, and the part is on the pending list until it lands. Row S1 comes from
-signoff's arcs check on the first SABL cells, and row B1 from the pair
-balance check.
+signoff's arcs check on the first SABL cells, row B1 from the pair balance
+check, and row F1 from the first routed block, which the plan's reviewers
+named as a risk they had not checked.
 
 .. list-table::
    :header-rows: 1
@@ -279,3 +280,15 @@ balance check.
      - ``make pairs`` and tests/test_pairs.py, which list the two pairs as
        expected failures; the rows atrail:pairs:atr_sabl_and2_1/A/A_N and
        atrail:pairs:atr_sabl_xor2_1/A/A_N of the pending list.
+   * - F1
+     - The flow's repair steps may buffer, resize or swap one rail of a pair,
+       and CTS hung an atr_inv_1 on a leaf clock net as a dummy load when it
+       was allowed to.
+     - high
+     - Every signal net of the block is marked dont_touch, the tie-fanout,
+       timing, port-buffer and post-route repair steps are switched off, and
+       CTS runs without dummy loads (datasheet section 8.2).
+     - ``make block`` runs ``python3 -m atrail.kept`` (the routed netlist
+       equals the written one but for taps, fillers and the clock tree) and
+       ``python3 -m atrail.routed`` (every rail pair has one driver instance
+       and partner loads), with tests/test_kept.py and tests/test_routed.py.
