@@ -9,7 +9,7 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        network between views summary compare platform block test signoff pending check clean
+        network between views summary compare platform block sta test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -119,6 +119,22 @@ block: platform
 	$(STAGE) routed-pairs $(PYTHON) -m atrail.routed build/block/6_final.v block/atr_sbox.pairs \
 	    --top atr_sbox
 
+# OpenSTA on the routed block at each corner, with the routed parasitics.
+# The CLK pulse widths must be met; the holds between SABL stages are reported
+# and not judged, because OpenSTA times each gate as a register.
+STA_LIBS := tt:atr__tt_025C_1v80 ss:atr__ss_100C_1v60
+
+sta:
+	for pair in $(STA_LIBS); do \
+	    corner=$${pair%%:*}; lib=$${pair#*:}; report=build/block/sta.$$corner.rpt; \
+	    BLOCK_ODB=build/block/6_final.odb BLOCK_LIBERTY=lib/$$lib.lib BLOCK_CORNER=$$lib \
+	    BLOCK_SDC=$(BLOCK_RESULTS)/6_final.sdc BLOCK_SPEF=$(BLOCK_RESULTS)/6_final.spef \
+	    openroad -exit -no_init -no_splash block/sta.tcl > $$report 2>&1 || exit 1; \
+	    grep -qE '/CLK \((low|high)\) .*\(MET\)' $$report || exit 1; \
+	    ! grep -E '/CLK \((low|high)\) .*VIOLATED' $$report || exit 1; \
+	    grep -E '^(corner|worst slack|hold violations|setup violations)' $$report; \
+	done
+
 # test command: rebuild into build/, run the tests and the sign-off
 check:
 	rm -f build/stages.txt
@@ -127,6 +143,7 @@ check:
 	$(MAKE) between
 	$(MAKE) balance
 	$(MAKE) block
+	$(MAKE) sta
 	$(MAKE) test
 	$(MAKE) signoff
 	$(MAKE) pending

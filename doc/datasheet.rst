@@ -2399,3 +2399,47 @@ clock of block/constraint.sdc. The hold figures time each SABL gate as a
 register, which the cascade inside one evaluation is not (design review R2),
 and hold repair is switched off because its buffers would land on one rail.
 The cascade timing of the block is on the pending list.
+
+8.4 Static timing
+-----------------
+
+``make sta`` runs OpenSTA (in OpenROAD, block/sta.tcl) on the routed block
+at tt and ss with the library's Liberty, the flow's final constraints and the
+parasitics that the flow extracted from the routed wires (with the platform's
+typical RC rules at both corners), and with the clock tree's propagated
+latencies. It writes build/block/sta.CORNER.rpt, and fails when OpenSTA
+fails or a CLK pulse width is missed. OpenSTA times each SABL stage as a
+register and so does not give the cascade's evaluation width, which the
+cascade bench of section 8.3 gives. Its hold figures between SABL stages are
+therefore reported and not judged (design review R2).
+
+The figures of the run of 2026-12-20 at the 8 ns clock of
+block/constraint.sdc are listed below, in ns.
+
+.. list-table:: OpenSTA on the routed block (ns)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - tt
+     - ss
+   * - clock latency at the SABL CLK pins
+     - 0.201 to 0.202
+     - 0.290 to 0.291
+   * - worst setup slack (ports)
+     - 3.053
+     - 3.040
+   * - worst hold slack between SABL stages
+     - -0.096 (26 endpoints)
+     - -0.079 (12 endpoints)
+   * - CLK low pulse width, required and actual
+     - 0.531 and 3.951
+     - 0.710 and 3.938
+
+Every setup path ends at an output port, with the ports' budget of 10% of
+the period. The hold violations are the ff form's view of a cascade, in which
+a SABL gate's output rises one CLK-to-output delay after CLK while the next
+gate's hold from the spacer runs to about 0.2 ns. In the block the next gate
+evaluates that rising input in the same phase, as it must. The minimum period
+that OpenSTA prints (0.41 ns at tt) has no meaning for a cascade for the same
+reason.
