@@ -9,7 +9,7 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        network between views summary compare platform block test signoff pending check clean
+        network between views summary compare platform block precharge test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -118,6 +118,14 @@ block: platform
 	$(PYTHON) -m atrail.kept build/block/atr_sbox.v build/block/6_final.v --clock CLK
 	$(STAGE) routed-pairs $(PYTHON) -m atrail.routed build/block/6_final.v block/atr_sbox.pairs \
 	    --top atr_sbox
+
+# every rail pair of the routed block at the spacer after each precharge and
+# complementary after each evaluation, through the cell models in Icarus
+ROUTED := build/block/6_final.v
+
+precharge:
+	$(STAGE) precharge $(PYTHON) -m atrail.precharge $(ROUTED) block/atr_sbox.pairs \
+	    --out build/precharge
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:

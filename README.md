@@ -48,6 +48,8 @@ replaced by another one.
     python3 -m atrail.routed NETLIST PAIRS   # driver and loads of every rail pair of a routed netlist
     make platform # the ORFS platform atr130, assembled in build/atr130
     make block    # place and route block/atr_sbox.v into build/block (6_final.odb, .gds, .v)
+    make precharge  # every rail pair of the routed block through all 256 vectors in Icarus
+    python3 -m atrail.precharge --vcd FILE PAIRS --cycles N  # the same check on an existing trace
     make check    # the test command: rebuild into build/, run the tests and the sign-off
 
 `make block` runs OpenROAD-flow-scripts (`FLOW_HOME`) on `BLOCK_CORES` cores
@@ -56,6 +58,13 @@ assembles from the kit's sky130hs technology LEF, the cell views and the
 templates in tech/atr130. The structural netlist is placed and routed as
 written, and `python3 -m atrail.kept` fails the target when the routed netlist
 differs from it other than by taps, fillers and the clock tree.
+
+`make precharge` runs `python3 -m atrail.precharge` on the routed netlist
+build/block/6_final.v and fails when that file is missing. It writes an Icarus
+testbench that applies the 256 data and key vectors with the cell models of
+verilog/, and judges every pair of block/atr_sbox.pairs at the end of each
+phase. The testbench, the trace and the report (precharge.txt) are left in
+build/precharge.
 
 `make` writes the committed views (lef/, lib/, verilog/) and the template's
 Magic procedures (tech/template.tcl) from the build. `make check` writes only
