@@ -481,7 +481,7 @@ def judge(trace: Trace, pairs: list[Pair], vectors: int, clock: str = CLOCK,
     return result
 
 
-def report(result: Result, block: str | None = None) -> str:
+def report(result: Result, block: str | None = None, notes: tuple[str, ...] = ()) -> str:
     width = max(len(verdict.pair.name) for verdict in result.verdicts) + 2
     subject = f"block {block}" if block else f"trace {result.trace}"
     lines = [f"{subject}, trace {result.trace}" if block else subject]
@@ -507,6 +507,8 @@ def report(result: Result, block: str | None = None) -> str:
             lines.append(f"latest rail change in {phase}: {ns(delay)} after {result.clock} {edge} "
                          f"({net}, cycle {cycle})")
 
+    lines += [f"note: {note}" for note in notes]
+
     static = sum(pair.pair.static for pair in result.verdicts)
     lines.append(f"pairs {len(result.verdicts)} ({len(result.verdicts) - static} precharged, "
                  f"{static} static), cycles {len(result.cycles)}, vectors {result.vectors}, "
@@ -528,6 +530,7 @@ class Bench:
     text: str
     inputs: list[Pair]
     cells: list[str]
+    notes: list[str] = field(default_factory=list)
 
     @property
     def vectors(self) -> int:
@@ -689,6 +692,10 @@ def simulate(netlist: Path, pairs: list[Pair], out: Path, models: Path = MODELS,
     if compiled.returncode != 0:
         raise PrechargeError(f"iverilog failed on {netlist} with the models of {models}:\n"
                              f"{compiled.stderr.strip()}")
+    skipped = compiled.stderr.count("Timing checks are not supported")
+    if skipped:
+        bench.notes.append(f"Icarus applies none of the {skipped} timing checks ($setup, $hold, "
+                           "$width) of the models")
     run = subprocess.run([tool("vvp"), "-n", str(binary.resolve())], cwd=out,
                          capture_output=True, text=True)
     if run.returncode != 0:
@@ -722,11 +729,12 @@ def main(argv: list[str] | None = None) -> int:
 
     try:
         pairs = read_pairs(args.pairs)
+        notes = []
         if args.vcd is not None:
             block, vcd, vectors = None, args.vcd, args.cycles
         else:
             bench, vcd = simulate(args.netlist, pairs, args.out, args.models, args.clock)
-            block, vectors = bench.block, bench.vectors
+            block, vectors, notes = bench.block, bench.vectors, bench.notes
             print(f"simulated {bench.vectors} vectors of {block} at a {PERIOD:g} ns period "
                   f"into {vcd}")
         result = judge(read_vcd(vcd), pairs, vectors, args.clock, args.lib)
@@ -734,7 +742,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    text = report(result, block)
+    text = report(result, block, tuple(notes))
     print(text, end="")
     if args.vcd is None:
         (args.out / "precharge.txt").write_text(text)

@@ -269,6 +269,7 @@ def test_generated_block_passes(tmp_path, capsys):
     assert code == 0, text
     assert "pairs 20 (20 precharged, 0 static), cycles 256, vectors 256, failures 0" in text
     assert (tmp_path / "precharge.txt").read_text() in text
+    assert "note: Icarus applies none of the" in text
 
     # every net of every pair, and the clock, is in the trace
     trace = precharge.read_vcd(tmp_path / "trace.vcd")
