@@ -9,7 +9,8 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        network between views summary compare platform block sta test signoff pending check clean
+        network between views summary compare platform block sta precharge test signoff pending \
+        check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -135,6 +136,14 @@ sta:
 	    grep -E '^(corner|worst slack|hold violations|setup violations)' $$report; \
 	done
 
+# every rail pair of the routed block at the spacer after each precharge and
+# complementary after each evaluation, through the cell models in Icarus
+ROUTED := build/block/6_final.v
+
+precharge:
+	$(STAGE) precharge $(PYTHON) -m atrail.precharge $(ROUTED) block/atr_sbox.pairs \
+	    --out build/precharge
+
 # test command: rebuild into build/, run the tests and the sign-off
 check:
 	rm -f build/stages.txt
@@ -144,6 +153,7 @@ check:
 	$(MAKE) balance
 	$(MAKE) block
 	$(MAKE) sta
+	$(MAKE) precharge
 	$(MAKE) test
 	$(MAKE) signoff
 	$(MAKE) pending

@@ -2400,7 +2400,68 @@ register, which the cascade inside one evaluation is not (design review R2),
 and hold repair is switched off because its buffers would land on one rail.
 The cascade timing of the block is on the pending list.
 
-8.4 Static timing
+8.3 Precharge check
+-------------------
+
+``make precharge`` (``python3 -m atrail.precharge build/block/6_final.v
+block/atr_sbox.pairs --out build/precharge``) simulates the routed netlist
+with the cell models of verilog/ in Icarus Verilog and judges the trace. The
+testbench applies the 256 data and key values in a fixed order, one a cycle,
+vector v carrying data v mod 16 and key v / 16. The clock period is 8 ns with
+equal halves, the period of block/constraint.sdc, against model delays of at
+most 0.383 ns a gate and 0.145 ns a clock buffer. Every input rail is low
+while CLK is low. The rail of the vector's value rises 0.25 ns after CLK rises
+and falls 0.40 ns after CLK falls, close to the 0.237 and 0.383 ns of an
+atr_sabl_and2_1 model upstream. A closing precharge phase follows the last
+vector.
+
+Each pair of the pair list is judged just before each clock edge. A
+precharged pair must be (0, 0) at the end of every precharge phase and have
+exactly one rail high at the end of every evaluation phase. A static pair,
+marked in the pair list as TRUE FALSE static CELL, is judged from the first
+falling edge of CLK on. It must be neither x nor z at a phase end, and it
+fails on any window off (0, 1) and (1, 0) that lasts longer than the largest
+cell_rise or cell_fall entry of CELL in the typical Liberty, from which the
+models are written. The check also fails on x or z at a judged time, on a net
+of a pair that is missing from the trace or lacks its partner, on an
+unreadable or garbled trace, and on a trace with fewer whole cycles than the
+vectors need. ``python3 -m atrail.precharge --vcd FILE PAIRS --cycles N``
+judges an existing trace in the same way.
+
+The figures below come from ``make precharge`` on the routed block of
+section 8.2, on 2026-12-20.
+
+.. list-table:: Precharge check of the routed block atr_sbox
+   :header-rows: 1
+   :widths: 40 60
+
+   * - item
+     - value
+   * - pairs
+     - 20, all precharged (no static pair yet)
+   * - cycles
+     - 256 whole cycles for 256 vectors
+   * - failures
+     - 0
+   * - latest rail change after CLK rises
+     - 0.469 ns on t0, which is two atr_clkbuf_4 rises of 0.116 ns and the
+       CLK-to-Y rise of atr_sabl_and2_1 (0.237 ns)
+   * - latest rail change after CLK falls
+     - 0.673 ns on t0_n, which is two atr_clkbuf_4 falls of 0.145 ns and the
+       CLK-to-Y_N fall of atr_sabl_and2_1 (0.383 ns)
+   * - wall time
+     - 0.6 s
+
+The models have no path from the data rails, so in Icarus a cascaded rail
+switches with its inputs and the latest changes above are set by the clock
+tree. The timing of the gate chain is the cascade bench's. Icarus applies none
+of the models' $setup, $hold and $width checks, and a change between two
+phase ends is not judged, so a glitch that settles before the end of its
+phase passes. The planted fault precharge_y_n_high, an XOR2 model whose Y_N
+stays high while CLK is low, fails 8 pairs at all 257 precharge ends, and
+signoff's faults group runs it.
+
+8.5 Static timing
 -----------------
 
 ``make sta`` runs OpenSTA (in OpenROAD, block/sta.tcl) on the routed block
@@ -2410,7 +2471,7 @@ typical RC rules at both corners), and with the clock tree's propagated
 latencies. It writes build/block/sta.CORNER.rpt, and fails when OpenSTA
 fails or a CLK pulse width is missed. OpenSTA times each SABL stage as a
 register and so does not give the cascade's evaluation width, which the
-cascade bench of section 8.3 gives. Its hold figures between SABL stages are
+cascade bench of section 8.4 gives. Its hold figures between SABL stages are
 therefore reported and not judged (design review R2).
 
 The figures of the run of 2026-12-20 at the 8 ns clock of

@@ -40,8 +40,9 @@ named as a risk they had not checked.
        and both rails clear when CLK falls.
      - The two-gate case tests/cases/cascade (XOR2 into AND2, inputs rising
        50 ps after CLK) in Icarus, run by tests/test_sabl_verilog.py, which
-       also shows that models in the ff form fail it. The precharge check
-       comes with the routed block.
+       also shows that models in the ff form fail it. ``make precharge``
+       runs the routed block through all 256 vectors with these models
+       (datasheet section 8.3).
    * - R2
      - OpenSTA times each SABL stage as a register, so it never sees that the
        whole cascade must finish inside the evaluation half.
@@ -67,7 +68,11 @@ named as a risk they had not checked.
      - Static pairs are judged at phase ends from the first capture, and fail on
        (0, 0) or (1, 1) longer than the driving cell's largest Liberty delay. x
        or z at a judged time fails, and so does a trace with too few cycles.
-     - The precharge check's planted cases, which come with the routed block.
+     - tests/test_precharge.py, on written traces. Against a 50 ps limit, a
+       50 ps (0, 0) window on a static pair passes and a 51 ps window fails.
+       A held (1, 1) fails, x and z at a judged time fail, and 255 of 256
+       vectors fail. ``make precharge`` runs the routed block (datasheet
+       section 8.3).
    * - R5
      - A DCVS gate holds its outputs through a spacer, so a spacer bench gives
        an NED of 97 to 100% that no limit can bound.
