@@ -9,7 +9,7 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        network between views summary compare platform block test signoff pending check clean
+        network between views summary compare platform block cascade test signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -118,6 +118,12 @@ block: platform
 	$(PYTHON) -m atrail.kept build/block/atr_sbox.v build/block/6_final.v --clock CLK
 	$(STAGE) routed-pairs $(PYTHON) -m atrail.routed build/block/6_final.v block/atr_sbox.pairs \
 	    --top atr_sbox
+
+# longest SABL chain of the routed block at each corner, reports in build/cascade
+cascade:
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m atrail.cascade --corner $$corner -j $(JOBS) || exit 1; \
+	done
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:

@@ -48,6 +48,7 @@ replaced by another one.
     python3 -m atrail.routed NETLIST PAIRS   # driver and loads of every rail pair of a routed netlist
     make platform # the ORFS platform atr130, assembled in build/atr130
     make block    # place and route block/atr_sbox.v into build/block (6_final.odb, .gds, .v)
+    make cascade  # longest SABL chain of the routed block, simulated at tt and ss, in build/cascade
     make check    # the test command: rebuild into build/, run the tests and the sign-off
 
 `make block` runs OpenROAD-flow-scripts (`FLOW_HOME`) on `BLOCK_CORES` cores
