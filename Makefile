@@ -9,8 +9,8 @@ TYPICAL := build/lib/atr__tt_025C_1v80.lib
 STAGE   := $(PYTHON) -m atrail.stage
 
 .PHONY: all build template tech netlist layout extract lib verilog benches balance pairs offset \
-        network between views summary compare platform block sta precharge test signoff pending \
-        check clean
+        network between views summary compare platform block sta precharge cascade test \
+        signoff pending check clean
 
 # main job: refresh the template, rebuild, write the committed views, print the summary
 all: template build views summary compare
@@ -143,6 +143,12 @@ ROUTED := build/block/6_final.v
 precharge:
 	$(STAGE) precharge $(PYTHON) -m atrail.precharge $(ROUTED) block/atr_sbox.pairs \
 	    --out build/precharge
+
+# longest SABL chain of the routed block at each corner, reports in build/cascade
+cascade:
+	for corner in $(CORNERS); do \
+	    $(PYTHON) -m atrail.cascade --corner $$corner -j $(JOBS) || exit 1; \
+	done
 
 # test command: rebuild into build/, run the tests and the sign-off
 check:

@@ -2398,7 +2398,7 @@ slack of -0.096 ns (26 paths) and a worst setup slack of +3.05 ns at the 8 ns
 clock of block/constraint.sdc. The hold figures time each SABL gate as a
 register, which the cascade inside one evaluation is not (design review R2),
 and hold repair is switched off because its buffers would land on one rail.
-The cascade timing of the block is on the pending list.
+The cascade timing of the block is given in section 8.4.
 
 8.3 Precharge check
 -------------------
@@ -2460,6 +2460,96 @@ phase ends is not judged, so a glitch that settles before the end of its
 phase passes. The planted fault precharge_y_n_high, an XOR2 model whose Y_N
 stays high while CLK is low, fails 8 pairs at all 257 precharge ends, and
 signoff's faults group runs it.
+
+8.4 Cascade timing
+------------------
+
+The SABL gates of atr_sbox cascade inside one evaluation phase, so the
+evaluation half of the clock must hold the longest chain of gates, which
+OpenSTA cannot time (design review R2). The cascade bench (``python3 -m
+atrail.cascade``, ``make cascade`` and the sign-off bench cascade) simulates
+that chain on the extracted cells at tt and ss.
+
+Six chains of the network have five gates. Of equal chains the bench takes
+the one whose gates drive the most load over both rails (routed wire, the
+Liberty capacitance of the load pins and the 5 fF port load), and then the
+first by instance names. This is add2, round0_nor, round0_xor, round3_nor and
+round3_xor, whose rails carry 84.3 fF at tt against 69.9 to 80.9 fF for the
+other five.
+
+The deck holds the chain, every other gate on the nets that it drives and the
+three atr_clkbuf_4 of the routed clock tree. Each net driven in the deck and
+each clock net carries its routed RC from the block's SPEF. Coupling between
+two nets of the deck is kept, and coupling to any other net goes to ground. A
+pin of a gate outside the deck is its Liberty input capacitance. Side inputs
+and the first gate's data are held valid from the precharge on, so each gate
+waits for the chain alone. Note that round0_nor also waits for x3 from add3 in
+the block, which carries less load than add2 and so arrives earlier. The clock
+port rises in 50 ps, and each run starts from the precharged operating point.
+
+The network is evaluated for all 256 data and key values. A vector carries the
+chain when each gate's rising rail stays low with the gate ahead of it held at
+the spacer, so x3 and y2 must be 0. The 12 such vectors with distinct held
+rails are all simulated, and the latest gives the chain delay, from CLK at
+half swing at add2 to the last output at half swing. The vectors lie within
+1.4% of each other.
+
+The evaluation half that the block needs is the chain delay plus the setup of
+the capturing cell and the clock skew. The flip-flop is not built yet, so the
+greatest setup of an atr_sabl_and2_1 input stands in, and a negative setup
+counts as zero. The skew is the larger spread of the rise and fall arrivals
+at the twelve SABL CLK pins, from OpenSTA on the routed database with the SPEF.
+The simulated CLK latency and slew at add2 must lie within 25% of OpenSTA's.
+The precharge half is the longer of the largest CLK min_pulse_width_low of the
+SABL cells and the slowest simulated clear (CLK falling to the output below
+10% of VDD), plus the skew. The shortest period is twice the longer half.
+
+The estimate adds the first gate's CLK-to-output delay from the Liberty and
+the data-to-output delays of the other four gates from the data-to-output
+report, each at the load of its rising rail and at the transition of the gate
+ahead, read as OpenSTA reads a table. Two rows of the specification hold the
+needed evaluation half within the 4000 ps half of the 8 ns clock and the
+estimate within 10% of the simulation, at both corners.
+
+The table below gives the figures of ``signoff sim`` on 2026-12-20, in ps.
+
+.. list-table:: Cascade timing of atr_sbox (signoff sim, 2026-12-20)
+   :header-rows: 1
+   :widths: 8 11 9 7 12 10 10 12 11
+
+   * - corner
+     - chain delay
+     - setup
+     - skew
+     - evaluation needed
+     - estimate
+     - difference
+     - precharge needed
+     - shortest period
+   * - tt
+     - 1222.3
+     - 8.5
+     - 1.55
+     - 1232.4
+     - 1215.7
+     - -0.54%
+     - 532.2
+     - 2464.8
+   * - ss
+     - 1931.8
+     - -2.7 (0)
+     - 1.75
+     - 1933.5
+     - 1918.2
+     - -0.70%
+     - 735.9
+     - 3867.0
+
+Both corners fit the 4000 ps evaluation half of the 8 ns clock, with 2066 ps
+to spare at ss, and the block runs down to a 3.87 ns period at ss. Single
+stages of the estimate differ by up to 7% from the simulation (the CLK arc of
+add2 reads 29 ps high at ss, and round0_xor at 16.7 fF reads 22 ps low), and
+the errors largely cancel over the chain.
 
 8.5 Static timing
 -----------------

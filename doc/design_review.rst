@@ -52,7 +52,11 @@ named as a risk they had not checked.
        delay is characterised and used in the 10% comparison of the chain.
      - The data-to-output delay is characterised (datasheet section 4.2) and
        compared once with a second simulation in tests/test_clocked.py. The
-       cascade bench comes with the routed block.
+       cascade bench (datasheet section 8.4) simulates the longest chain of
+       the routed block at tt and ss, and its spec rows hold the needed
+       evaluation half within the 4 ns half and the estimate within 10%. The
+       setup of an atr_sabl_and2_1 input stands in for the flip-flop's until
+       it is built.
    * - R3
      - With Q = 1 and the spacer at D, the latch keeps Q = 1 while a next state
        of D predicts 0, and both latch halves start equal at power-up.

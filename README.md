@@ -50,6 +50,7 @@ replaced by another one.
     make block    # place and route block/atr_sbox.v into build/block (6_final.odb, .gds, .v)
     make precharge  # every rail pair of the routed block through all 256 vectors in Icarus
     python3 -m atrail.precharge --vcd FILE PAIRS --cycles N  # the same check on an existing trace
+    make cascade  # longest SABL chain of the routed block, simulated at tt and ss, in build/cascade
     make check    # the test command: rebuild into build/, run the tests and the sign-off
 
 `make block` runs OpenROAD-flow-scripts (`FLOW_HOME`) on `BLOCK_CORES` cores
