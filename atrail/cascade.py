@@ -54,8 +54,6 @@ LOW   = 0.1
 # ngspice takes no zero resistor
 LEAST_RESISTANCE = 1e-3
 
-OPENROAD_SECONDS = 300
-
 # The skew comes from OpenSTA's clock latencies, so OpenSTA's latency and slew
 # at the first gate must agree with the simulated tree. The tt and ss
 # latencies lie 44% apart.
@@ -652,11 +650,9 @@ def clock_tree(network: block.Network, liberty: Path, odb: Path, spef: Path, con
     log = folder / "clock_tree.log"
     try:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", script.name],
-                                cwd=folder, capture_output=True, text=True, timeout=OPENROAD_SECONDS)
+                                cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise CascadeError(f"{where}: openroad is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CascadeError(f"{where}: OpenROAD took over {OPENROAD_SECONDS} s (script {script})") from None
     text = result.stdout + result.stderr
     log.write_text(text)
     # Warnings fail as well, because the clean log has none and a SPEF net
