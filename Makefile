@@ -158,7 +158,7 @@ check:
 	$(MAKE) between
 	$(MAKE) balance
 	$(MAKE) block
-	$(MAKE) sta
+	$(STAGE) sta $(MAKE) sta
 	$(MAKE) precharge
 	$(MAKE) test
 	$(MAKE) signoff
