@@ -71,14 +71,50 @@ def report(name: str, netlist: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
+# ---------------------------------------------------------------------------
+# one pair against every other net
+# ---------------------------------------------------------------------------
+def neighbours(table: dict, first: str, second: str) -> list[tuple[str, float, float]]:
+    """(net, to first, to second) for every other net, largest difference first."""
+    nets = {net for ends in table for net in ends} - {first, second}
+    rows = [(net, between(table, first, net), between(table, second, net)) for net in nets]
+    rows = [row for row in rows if row[1] or row[2]]
+    return sorted(rows, key=lambda row: (-abs(row[1] - row[2]), row[0]))
+
+
+def pair_report(name: str, netlist: Path, first: str, second: str) -> str:
+    table = capacitances(netlist)
+    first, second = first.upper(), second.upper()
+    one, other = total(table, first), total(table, second)
+    for net, value in ((first, one), (second, other)):
+        if not value:
+            raise CouplingError(f"cell {name}: no capacitance on {net} in {netlist}")
+
+    lines = [f"{name} ({netlist}), fF",
+             f"{'net':<10}{first:>8}{second:>8}{'diff':>8}"]
+    for net, to_first, to_second in neighbours(table, first, second):
+        lines.append(f"{net:<10}{to_first:8.3f}{to_second:8.3f}{to_first - to_second:8.3f}")
+    joined = between(table, first, second)
+    lines.append(f"{'between':<10}{joined:8.3f}{joined:8.3f}{0:8.3f}")
+    lines.append(f"{'total':<10}{one:8.3f}{other:8.3f}{one - other:8.3f}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="atrail.coupling")
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--folder", type=Path, default=EXTRACTED)
+    parser.add_argument("--pair", nargs=2, action="append", metavar=("FIRST", "SECOND"),
+                        help="list each net's coupling to the two nets of a pair")
     args = parser.parse_args(argv)
     try:
         for name in args.cells:
-            print(report(name, args.folder / f"{name}.spice"))
+            netlist = args.folder / f"{name}.spice"
+            if args.pair:
+                for first, second in args.pair:
+                    print(pair_report(name, netlist, first, second))
+            else:
+                print(report(name, netlist))
     except (CouplingError, cells.CellError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
