@@ -29,14 +29,16 @@ namespace eval sabl {
     variable pcut           {1.98 2.86}
     variable pcut_small     {2.56 2.86}
 
-    # poly contact rows: A and B carry the cross wires, U the input pads; the
-    # foot pad sits higher so that its implant keeps 0.27 from the sense pad's
-    # and Magic draws no bridge of it beside the p contact
+    # poly contact rows: A and B carry the cross wires, U the input pads and
+    # H the B pads, whose li1 then meets the A riser beside it only around the
+    # top track; the foot pad sits higher so that its implant keeps 0.27 from
+    # the sense pad's and Magic draws no bridge of it beside the p contact
     variable row
     array set row {
         A   {1.44 1.61}
         B   {1.78 1.95}
         U   {1.99 2.16}
+        H   {2.70 2.87}
         L   {1.44 1.61}
         foot {2.08 2.25}
     }
@@ -124,6 +126,21 @@ proc sabl::pad {side x cut {left ""} {right ""}} {
 # li1 landing of a pin, 0.25 wide on a track
 proc sabl::landing {side x y1 y2} {
     sabl::box $side locali [expr {$x - 0.125}] $y1 [expr {$x + 0.125}] $y2
+}
+
+# input pad on row H, its li1 on the track and the pin on that li1, which
+# holds the top track's mcon; returns the pad's top edge, where the gate
+# poly ends
+proc sabl::high {side x name} {
+    variable row
+    lassign $row(H) y1 y2
+    set bottom [expr {$y1 - 0.08}]
+    set top [expr {$y2 + 0.08}]
+    set track [expr {$x + 0.01}]
+    sabl::pad $side $x $row(H)
+    sabl::landing $side $track $bottom $top
+    sabl::pin $side $name [expr {$track - 0.125}] $bottom [expr {$track + 0.125}] $top
+    return $top
 }
 
 # mcon with its met1 pad

@@ -72,8 +72,6 @@ sabl::setup $width
 # ---------------------------------------------------------------------------
 # one strip: diffusion, gates with their risers, contacts with their ties
 # ---------------------------------------------------------------------------
-set inputs {A A_N B B_N}
-
 proc strip {side items {reach 0}} {
     set placed [place $items]
     set top $sabl::inner
@@ -110,14 +108,14 @@ proc strip {side items {reach 0}} {
             sabl::box $side poly [expr {$x - 0.165}] 2.875 [expr {$x + 0.165}] 3.145
             sabl::cut $side polycont $x 2.925 3.095
             sabl::box $side locali [expr {$x - 0.165}] 2.925 [expr {$x + 0.165}] $atr::row_height
+        } elseif {$kind eq "g" && $name in {B B_N}} {
+            # B's pad and pin on row H
+            set pad_top [sabl::high $side $x $name]
+            sabl::gate $side $x $sabl::gate_low $pad_top nfet $sabl::ndiff_bottom $sabl::ndiff_top
         } elseif {$kind eq "g"} {
             sabl::gate $side $x $sabl::gate_low 2.24 nfet $sabl::ndiff_bottom $sabl::ndiff_top
             sabl::pad $side $x $sabl::row(U)
-            set track [expr {$x + 0.01}]
-            if {$name in {B B_N}} {
-                sabl::landing $side $track 1.91 2.90
-            }
-            lappend risers [list $name $side $track]
+            lappend risers [list $name $side [expr {$x + 0.01}]]
         } else {
             sabl::cut $side ndiffc $x {*}$sabl::ncut
             switch $name {
@@ -167,13 +165,10 @@ lassign [strip right $right] right_risers right_ties
 
 # input lines over both strips, trading tracks at the axis
 set risers [concat $left_risers $right_risers]
-set drawn [sabl::pair A_N A [lsearch -all -inline -regexp $risers {^A(_N)? }]]
-foreach riser [lsearch -all -inline -regexp $risers {^B(_N)? }] {
-    lappend drawn [list {*}$riser 2.90]
-}
+set drawn [sabl::pair A_N A $risers]
 
-# pins on the leftmost riser of each input
-foreach name $inputs {
+# pins on the leftmost riser of each A rail; B's are on their pads
+foreach name {A A_N} {
     set found {}
     foreach riser $drawn {
         lassign $riser net side x high

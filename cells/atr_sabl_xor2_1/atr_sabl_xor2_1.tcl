@@ -15,7 +15,9 @@ proc network_half {side b_pin} {
     set top $sabl::inner
 
     sabl::box $side ndiff $sabl::foot_f $sabl::ndiff_bottom 2.995 $sabl::ndiff_top
-    foreach gate {1.67 2.15 2.63} {
+    set pad_top [sabl::high $side 1.67 $b_pin]
+    sabl::gate $side 1.67 $sabl::gate_low $pad_top nfet $sabl::ndiff_bottom $sabl::ndiff_top
+    foreach gate {2.15 2.63} {
         sabl::gate $side $gate $sabl::gate_low 2.24 nfet $sabl::ndiff_bottom $sabl::ndiff_top
         sabl::pad $side $gate $sabl::row(U)
     }
@@ -32,10 +34,6 @@ proc network_half {side b_pin} {
     # network top, tied under the diffusion to the cross device
     sabl::strap $side 2.39 [lindex $sabl::lane 0] 1.27
     sabl::box $side locali 2.305 [lindex $sabl::lane 0] [expr {$top + 0.085}] [lindex $sabl::lane 1]
-
-    # B riser; the A risers come with their lines
-    sabl::landing $side 1.68 1.91 2.90
-    sabl::pin $side $b_pin 1.555 1.91 1.805 2.90
 }
 
 # frame, F on the mid track. S_N keeps to li1 at the swap: with S there
