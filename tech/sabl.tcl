@@ -14,6 +14,11 @@ namespace eval sabl {
     variable gap            0.48
     variable crossing       0.48
 
+    # the first input rail's run beside the clock line: how far it reaches
+    # past the outermost riser and how far it widens towards the clock line
+    variable clock_reach    0.26
+    variable clock_widen    0.09
+
     # device rows
     variable ndiff_bottom   0.60
     variable ndiff_top      1.25
@@ -361,6 +366,14 @@ proc sabl::foot {{line foot}} {
 # The second rail passes under the first's jog on li1, below the bridge tie.
 # Which rail goes second is a cell's choice: the crossing adds about 0.1 fF
 # to VPWR, and a cell gives it to the rail that has less from its risers.
+# In both gates that rail has its gates beside B's and B_N's and, even with
+# the B pads on row H, about 0.18 fF more than the other, from B, B_N and the
+# under-pass. The first rail's run beside the clock line therefore reaches
+# clock_reach past the outermost riser and widens by clock_widen, which adds
+# clock coupling and not the supply coupling that the balance bench would
+# measure. It stops about 0.06 fF short of the second rail. One rail of B
+# rises with every edge of the pair and then draws no charge through its
+# coupling to the second rail, so the two rails load their driver alike.
 # Risers are {name side x}, x from that side's edge. low is the foot of the
 # li1 under-pass. It must stay at or below 2.23, inside the router stub on the
 # axis, and at or above 2.215, clear of the step of the sense wire below it.
@@ -368,6 +381,8 @@ proc sabl::pair {first second risers {low 2.23}} {
     variable axis
     variable track
     variable crossing
+    variable clock_reach
+    variable clock_widen
 
     set on(left,$first)   top
     set on(right,$first)  upper
@@ -386,9 +401,12 @@ proc sabl::pair {first second risers {low 2.23}} {
         lappend drawn [list $name $side $x $high]
     }
 
-    # first rail: a met1 jog on the axis
+    # first rail: a met1 jog on the axis, the run beside the clock line
+    # reaching out and widened
+    set reach [expr {$outer - $clock_reach}]
     sabl::run left $outer $axis $track(top)
-    sabl::run right $outer $axis $track(upper)
+    sabl::run right $reach $axis $track(upper)
+    sabl::thicken right $reach $axis $clock_widen
     sabl::box left metal1 [expr {$axis - 0.07}] [expr {$track(upper) - 0.07}] \
         [expr {$axis + 0.07}] [expr {$track(top) + 0.07}]
 
@@ -405,4 +423,27 @@ proc sabl::pair {first second risers {low 2.23}} {
         [expr {$low + 0.17}]
     sabl::landing left $axis 2.15 2.40
     return $drawn
+}
+
+# ---------------------------------------------------------------------------
+# clock coupling of one input rail
+# ---------------------------------------------------------------------------
+# The upper-track run on side grows by amount towards the clock line from x1
+# to x2, and stops clear of the rail's clock via.
+proc sabl::thicken {side x1 x2 amount} {
+    variable axis
+    variable gap
+    variable track
+
+    set bottom [expr {$track(upper) - 0.07 - $amount}]
+    if {$bottom < $track(clock) + 0.07 + 0.14 - 1e-9} {
+        error "sabl::thicken: $amount um brings the run within 0.14 of the clock line"
+    }
+    set via [expr {$axis - $gap - 1.44}]
+    set clear [expr {0.145 + 0.14}]
+    foreach {from to} [list $x1 [expr {$via - $clear}] [expr {$via + $clear}] $x2] {
+        if {$to > $from} {
+            sabl::box $side metal1 $from $bottom $to $track(upper)
+        }
+    }
 }
