@@ -37,13 +37,15 @@ namespace eval sabl {
     # poly contact rows: A and B carry the cross wires, U the input pads and
     # H the B pads, whose li1 then meets the A riser beside it only around the
     # top track; the foot pad sits higher so that its implant keeps 0.27 from
-    # the sense pad's and Magic draws no bridge of it beside the p contact
+    # the sense pad's and Magic draws no bridge of it beside the p contact,
+    # and row H keeps 0.27 above the foot pad's implant for the same reason,
+    # because a bridge there leaves a notch beside the next input pad
     variable row
     array set row {
         A   {1.44 1.61}
         B   {1.78 1.95}
         U   {1.99 2.16}
-        H   {2.70 2.87}
+        H   {2.72 2.89}
         L   {1.44 1.61}
         foot {2.08 2.25}
     }
