@@ -161,10 +161,7 @@ def test_exit_status_follows_every_cell(monkeypatch, capsys, outcomes, status):
 # extracted gates
 # ---------------------------------------------------------------------------
 # pairs of the present layouts that fail, with the totals that the check read
-MISSES = {
-    ("atr_sabl_and2_1", "A/A_N"): "A carries 2.876 fF and A_N 2.654 fF (7.7% apart) in the extracted AND2",
-    ("atr_sabl_xor2_1", "A/A_N"): "A carries 2.244 fF and A_N 2.465 fF (9.0% apart) in the extracted XOR2",
-}
+MISSES: dict[tuple[str, str], str] = {}
 
 
 def gate_pairs():
@@ -207,10 +204,17 @@ def pending(tmp_path, rows):
     return path
 
 
+def failing_copy(tmp_path):
+    """The extracted AND2 with 0.3 fF more on A, so that A/A_N fails."""
+    text = (EXTRACTED / f"{GATES[0]}.spice").read_text()
+    text, count = re.subn(r"^\.ends\b", "Cextra A VGND 3e-16\n.ends", text, count=1, flags=re.M)
+    assert count == 1, f"no .ends in the extracted {GATES[0]}"
+    (tmp_path / f"{GATES[0]}.spice").write_text(text)
+
+
 def test_failure_on_the_pending_list_is_open(tmp_path, capsys):
-    netlist = tmp_path / f"{GATES[0]}.spice"
-    netlist.write_text((EXTRACTED / f"{GATES[0]}.spice").read_text())
-    path = pending(tmp_path, [f"atrail:pairs:{GATES[0]}/A/A_N   the crossing"])
+    failing_copy(tmp_path)
+    path = pending(tmp_path, [f"atrail:pairs:{GATES[0]}/A/A_N   the extra capacitor"])
     assert pairs.main(["--extracted", str(tmp_path), "--pending", str(path), GATES[0]]) == 0
     out = capsys.readouterr().out
     assert re.search(r"^A/A_N .* open$", out, re.M)
@@ -228,9 +232,10 @@ def test_failure_on_the_pending_list_is_open(tmp_path, capsys):
     (f"atrail:pairs:{GATES[0]}/A/A_N", "is not atrail:pairs:CELL/NET/NET"),
 ])
 def test_bad_pending_rows_fail(tmp_path, capsys, row, message):
-    path = pending(tmp_path, [f"atrail:pairs:{GATES[0]}/A/A_N   the crossing", row]
+    failing_copy(tmp_path)
+    path = pending(tmp_path, [f"atrail:pairs:{GATES[0]}/A/A_N   the extra capacitor", row]
                    if "A/A_N" not in row else [row])
-    assert pairs.main(["--pending", str(path), GATES[0]]) == 1
+    assert pairs.main(["--extracted", str(tmp_path), "--pending", str(path), GATES[0]]) == 1
     assert message in capsys.readouterr().err
 
 
