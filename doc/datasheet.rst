@@ -227,7 +227,10 @@ centre line, which lies on a li1 track, so both gates are an odd number of
 sites wide. The two sense wires trade rows on that line (section 3.1.2). The
 XOR network is drawn by one procedure for both halves. The AND network is not
 symmetric, and its layout and variants are described with their study in
-section 7.
+section 7. The A and A_N pins and pads sit on the input pad row (1.99 to 2.16
+um), and the B and B_N pins and pads on row H above it (2.72 to 2.89 um), so
+that B's li1 meets the A riser beside it only around the top track (section
+5.7).
 
 3.1.1 XOR network wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -848,7 +851,8 @@ its mean delay read 62 ps.
 -----------------------------------
 
 The table below reads each SABL output driving four atr_inv_1 from the
-committed Liberty and data-to-output files (`make summary`, 2026-12-20; the
+committed Liberty and data-to-output files (`make summary`, 2026-12-20, after
+the B pads moved to row H; the
 ss rows from the same command on the ss files). CLK and the data arrive with
 the output's own transition at that load, as in a cascade of like gates. The
 cycle energy is the gate's internal energy of one evaluation and one
@@ -881,11 +885,11 @@ precharge (rise_power plus fall_power) plus C VDD^2 of the load.
      - 273.0
      - 412.6
      - 272.7
-     - 88.49
+     - 88.48
    * - tt
      - atr_sabl_xor2_1 Y
      - 10.10
-     - 117.2
+     - 117.3
      - 267.5
      - 388.2
      - 255.9
@@ -902,7 +906,7 @@ precharge (rise_power plus fall_power) plus C VDD^2 of the load.
      - atr_sabl_and2_1 Y
      - 9.94
      - 169.2
-     - 446.1
+     - 446.2
      - 593.0
      - 424.4
      - 69.10
@@ -913,11 +917,11 @@ precharge (rise_power plus fall_power) plus C VDD^2 of the load.
      - 445.0
      - 598.1
      - 425.7
-     - 69.38
+     - 69.37
    * - ss
      - atr_sabl_xor2_1 Y
      - 9.94
-     - 164.4
+     - 164.3
      - 437.5
      - 563.2
      - 400.5
@@ -927,7 +931,7 @@ precharge (rise_power plus fall_power) plus C VDD^2 of the load.
      - 9.94
      - 164.6
      - 435.3
-     - 562.6
+     - 562.5
      - 399.3
      - 66.70
 
@@ -940,7 +944,8 @@ top, before the output inverter can fall.
 5.5 Constraints and pulse widths
 --------------------------------
 
-The scalars below are read from the committed Liberty files (make, 2026-12-20).
+The scalars below are read from the committed Liberty files (make, 2026-12-20,
+after the B pads moved to row H).
 Setup and hold are given for the rising and the falling rail, and the greater
 of the two rails of each pair, in ps. A negative setup means that the pair may
 flip that long after CLK. The hold is about the CLK-to-output delay at 5 fF,
@@ -960,27 +965,27 @@ the output has risen.
    * - tt
      - and2
      - -8.5 / 8.5
-     - 197.0 / 198.2
+     - 197.0 / 198.6
      - 192.8 / 530.7
-     - 4.23, 1.17, 5.70
+     - 4.20, 1.15, 5.71
    * - tt
      - xor2
-     - -2.2 / 7.1
+     - -2.4 / 6.8
      - 194.8 / 192.5
      - 188.2 / 523.2
-     - 3.48, 1.18, 5.53
+     - 3.45, 1.17, 5.52
    * - ss
      - and2
-     - -31.7 / -2.7
-     - 324.2 / 313.5
-     - 326.7 / 710.4
-     - 4.22, 1.15, 5.61
+     - -32.0 / -2.9
+     - 324.2 / 313.8
+     - 326.7 / 710.8
+     - 4.20, 1.13, 5.62
    * - ss
      - xor2
-     - -19.0 / -5.6
-     - 316.3 / 306.8
+     - -19.8 / -5.9
+     - 316.6 / 306.8
      - 319.2 / 696.3
-     - 3.47, 1.16, 5.44
+     - 3.44, 1.14, 5.43
 
 The A pair carries the larger gate load (1.95 um of gate on each rail of the
 AND2, with the spare devices) and the long crossing wire of section 7.2.
@@ -1052,9 +1057,9 @@ specification, with the nominal limits below.
      - at most 2.0
 
 The figures below were written by ``make balance`` on 2026-12-20 from the
-committed layouts. signoff's own runs of the bench on the same day
-(``signoff run signoff/atr.toml --only spec,faults``) gave the same NED to
-within 0.001 point. Energies are in fJ and ratios in percent.
+committed layouts, with the B pads on row H (section 5.7). signoff's own runs
+of the bench (``signoff run signoff/atr.toml --only spec,faults,routed``) gave
+the same NED to within 0.001 point. Energies are in fJ and ratios in percent.
 
 .. list-table:: Balance of the SABL gates at a fan-out of four
    :header-rows: 1
@@ -1068,34 +1073,34 @@ within 0.001 point. Energies are in fJ and ratios in percent.
      - precharge NSD / NED
    * - tt
      - atr_sabl_and2_1
-     - 39.35
-     - 0.08 / 0.20
-     - 51.26
-     - 0.55 / 1.37
+     - 39.05
+     - 0.06 / 0.15
+     - 51.56
+     - 0.53 / 1.29
    * - tt
      - atr_sabl_xor2_1
-     - 39.90
-     - 0.23 / 0.58
-     - 45.50
-     - 0.25 / 0.56
+     - 39.61
+     - 0.22 / 0.55
+     - 45.81
+     - 0.21 / 0.48
    * - ss
      - atr_sabl_and2_1
-     - 30.84
-     - 0.07 / 0.16
-     - 40.67
-     - 0.61 / 1.47
+     - 30.60
+     - 0.05 / 0.12
+     - 40.91
+     - 0.60 / 1.39
    * - ss
      - atr_sabl_xor2_1
-     - 31.24
-     - 0.24 / 0.61
-     - 36.23
-     - 0.25 / 0.55
+     - 31.01
+     - 0.22 / 0.57
+     - 36.47
+     - 0.21 / 0.48
 
 Table 1 of the reference dissertation gives, at schematic level, an
 evaluation NSD of 0.10% and a precharge NSD of 0.43% for its SABL AND2 and 0
 for its XOR2. The AND2 here is as even in evaluation and somewhat less even
-in precharge, where T3 draws the most (51.62 fJ at tt) and T2 the least
-(50.91 fJ). The XOR2 is not symmetric after extraction: T3 draws about 0.2 fJ
+in precharge, where T3 draws the most (51.90 fJ at tt) and T2 the least
+(51.24 fJ). The XOR2 is not symmetric after extraction: T3 draws about 0.2 fJ
 more in evaluation than T1 and T2.
 
 The quick deck of section 7.1, whose inputs fall 20 ps after CLK, gave higher
@@ -1120,38 +1125,39 @@ transition and one column for the transition before it.
      - after T3
      - after T4
    * - T1
-     - 39.455
-     - 39.403
-     - 39.432
-     - 39.387
+     - 39.153
+     - 39.092
+     - 39.127
+     - 39.086
    * - T2
-     - 39.367
-     - 39.310
-     - 39.337
-     - 39.311
+     - 39.060
+     - 39.014
+     - 39.033
+     - 39.007
    * - T3
-     - 39.372
-     - 39.316
-     - 39.343
-     - 39.303
+     - 39.084
+     - 39.023
+     - 39.055
+     - 39.015
    * - T4
-     - 39.355
-     - 39.302
-     - 39.326
-     - 39.309
+     - 39.070
+     - 39.018
+     - 39.042
+     - 39.026
 
 The memory effect of a phase is the largest spread of one transition over its
 four predecessors, (max - min) / max. The largest is in the AND2's
-evaluation, 0.17% at tt and 0.21% at ss, where a transition after T1 draws
-the most. Every other gate and phase stays below 0.07%. The NED over
-all 16 ordered pairs is 0.39% (AND2) and 0.59% (XOR2) in evaluation at tt,
-against 0.20% and 0.58% over T1 to T4 alone.
+evaluation, 0.18% at tt and 0.21% at ss, where a transition after T1 draws
+the most. Every other gate and phase stays below 0.05%. The NED over
+all 16 ordered pairs is 0.37% (AND2) and 0.55% (XOR2) in evaluation at tt,
+against 0.15% and 0.55% over T1 to T4 alone.
 
 5.6.2 Bench accuracy and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The bench's solver settings were compared with a run at reltol 1e-5 and
-abstol 1e-14 without KLU, on the same deck at tt on 2026-12-20. No NED moved
+abstol 1e-14 without KLU, on the same deck at tt on 2026-12-20, on the
+layouts before the B pads moved to row H. No NED moved
 by more than 0.01 point. The tight run took 85 s against 13 s, both timed
 beside other runs on this machine. Three
 checks in tests/test_balance.py hold the figures to a second calculation:
@@ -1163,9 +1169,9 @@ checks in tests/test_balance.py hold the figures to a second calculation:
   between the clock crossings found in that waveform, within 0.5%;
 - the evaluation energy that the extra-wire fault adds to T1, T2 and T3 at tt
   against C VDD^2 of the capacitance that it adds to Y_N in the extraction,
-  within 10%. The fault adds 0.250 fF (0.81 fJ), and the bench reads 0.747 fJ
-  more, 7.5% below, because part of the wire's capacitance is to VPWR and
-  VPB, which the gate's supply does not charge when Y_N rises.
+  within 10%. The fault adds 0.251 fF (0.81 fJ), and the bench reads 0.75 to
+  0.76 fJ more, about 7% below, because part of the wire's capacitance is to
+  VPWR and VPB, which the gate's supply does not charge when Y_N rises.
 
 One run of the bench, both gates in one deck, takes 13 s on one thread at
 either corner, and the matrix mode 45 s. That is over the plan's 5 s for a
@@ -1178,7 +1184,9 @@ workers.
 Three planted faults show that the bench, the logic check and the pair
 balance check each catch an unbalanced AND2. Each is a patch under
 tests/faults/ that signoff applies to a copy of the project. Their effect in
-the run of 2026-12-20 is given below.
+the run of 2026-12-20 (``signoff run signoff/atr.toml --only
+spec,faults,routed``, on the layouts with the B pads on row H) is given
+below.
 
 .. list-table:: Planted balance faults
    :header-rows: 1
@@ -1189,9 +1197,10 @@ the run of 2026-12-20 is given below.
      - effect
    * - extra_wire
      - a met1 stub with one mcon on the Y_N pin (0.25 fF); Y_N rises in T1
-       to T3, and T1 already draws the most evaluation energy at tt and ss
-     - evaluation NED of the AND2 from 0.20% to 2.01% at tt and from 0.16% to
-       2.03% at ss, which fails the row and2_evaluation_ned
+       to T3, and T1 and T2 already draw the most evaluation energy at tt and
+       ss
+     - evaluation NED of the AND2 from 0.15% to 1.97% at tt and from 0.12% to
+       2.00% at ss, which fails the row and2_evaluation_ned
    * - swapped_rails
      - Y and Y_N exchanged in the schematic and the layout alike, so LVS
        still matches
@@ -1202,7 +1211,7 @@ the run of 2026-12-20 is given below.
      - T/T_N from 0.12% to 51.6% apart, which fails the pair balance check
 
 The wire's capacitance follows finding R6 of the design review: at least
-1.5 (NED + limit) E / VDD^2, which is 0.22 fF at tt and 0.21 fF at ss.
+1.5 (NED + limit) E / VDD^2, which is 0.21 fF at tt and 0.20 fF at ss.
 
 5.7 Pair balance
 ----------------
@@ -1236,15 +1245,15 @@ committed layouts, in fF.
      - result
    * - atr_sabl_and2_1
      - A / A_N
-     - 2.876
-     - 2.654
-     - 7.74
-     - open (pending)
+     - 2.854
+     - 2.800
+     - 1.90
+     - pass
    * -
      - B / B_N
-     - 0.468
-     - 0.464
-     - 0.72
+     - 0.451
+     - 0.450
+     - 0.08
      - pass
    * -
      - Y / Y_N
@@ -1272,15 +1281,15 @@ committed layouts, in fF.
      - pass
    * - atr_sabl_xor2_1
      - A / A_N
-     - 2.244
-     - 2.465
-     - 8.97
-     - open (pending)
+     - 2.377
+     - 2.441
+     - 2.62
+     - pass
    * -
      - B / B_N
-     - 0.470
-     - 0.470
-     - 0.02
+     - 0.452
+     - 0.454
+     - 0.41
      - pass
    * -
      - Y / Y_N
@@ -1307,23 +1316,35 @@ committed layouts, in fF.
      - 4.90
      - pass
 
-N1 and N2 differ by 4.9%, but by less than the 0.1 fF floor. Both gates miss
-on their A pair by about 0.22 fF. The rail that passes under the crossing of
-``sabl::pair`` (A in the AND2, A_N in the XOR2) couples 0.135 fF to each of B
-and B_N, against 0.002 fF for the other rail, which in turn couples about
-0.1 fF more to CLK. The coupling report of section 7.3 did not show this,
-because B is not among its neighbour nets. The balance bench does not see it
-either, because the imbalance loads the upstream gate's output pair: 0.22 fF
-is 0.71 fJ at tt, or about 1.8% of an upstream AND2's evaluation energy. A
-probe of 2026-12-20, whose script is not part of the library, put the bench's
-A buffer (an atr_sabl_and2_1 with B tied to its own CLK) on a supply of its
-own. Its evaluation NED over T1 to T4 was 1.79% at tt and 1.85% at ss when it
-drove the AND2, and 1.80% and 1.64% when it drove the XOR2, with the higher
-energies on the rail into the heavier input in each case. Some of that
-spread is the buffer's own, because its B pair is not a dual-rail pair, but
-a SABL gate that drives another would miss the 1% evaluation limit by this
-probe. The miss stands
-in the pending list (design review, finding B1).
+N1 and N2 differ by 4.9%, but by less than the 0.1 fF floor, and the A pairs
+pass on the same floor (0.054 and 0.064 fF).
+
+The first layouts missed on the A pair by about 0.22 fF (AND2 2.876 against
+2.654 fF, XOR2 2.244 against 2.465 fF), which the first run of the check
+found (design review, finding B1). The rail of the A pair whose gates lie
+beside B's and B_N's coupled 0.135 fF to each B rail through its riser, pad
+and gate poly. The B pads and pins therefore sit on row H (2.72 to 2.89 um),
+above the input pads, which cuts that coupling to about 0.09 fF for each B
+rail. The other A rail's run beside the clock line reaches 0.26 um past the
+outermost riser and is 0.09 um wider towards the clock line, so that the
+difference is made up by clock coupling and not by supply coupling. The pair
+is left about 0.06 fF apart on purpose. One rail of B rises with every edge of
+the pair and then draws no charge through its coupling to the A rail beside
+it. Over T1 to T4 the A driver's load, taken as the total less the coupling
+to the rising B rail plus that to the falling sense node, then spreads by
+0.042 fF in the AND2 and 0.034 fF in the XOR2, against 0.141 and 0.131 fF
+before. The totals alone would not show this. A probe of 2026-12-20, whose
+script is not part of the library, put the balance bench's A buffer on a
+supply of its own. Its evaluation NED over T1 to T4 fell from 1.79% to 0.33%
+(driving the AND2) and 0.68% (driving the XOR2) at tt, and its precharge NED
+rose from 1.43% to 1.83% and from 0.56% to 0.92%, because the driver
+recharges the added clock coupling when CLK falls. The B buffer drew an
+evaluation NED of 3.56% (driving the AND2) and 1.81% (driving the XOR2),
+against 4.67% and 3.01% before. Its load over T1 to T4 still spreads by
+0.087 and 0.078 fF, so a SABL gate that drives another's B pair is not yet
+balanced to the 1% limit, and the pending list holds that case.
+``python3 -m atrail.coupling CELL --pair A A_N`` lists every net's coupling
+to the two rails of a pair.
 
 5.8 Clock driver at sixteen loads
 ---------------------------------
@@ -1594,7 +1615,9 @@ The coupling of each input rail, read from build/extracted/CELL.spice with
 ``python3 -m atrail.coupling CELL`` on 2026-12-20, is listed below. VPB is
 held at VDD by the bench and counts with VPWR. The first layout is shown
 with its default network (two spare fingers, MK kept). The balanced rows
-were read again after the sense wiring change of section 3.1.2.
+were read again after the sense wiring change of section 3.1.2, and before
+the B pads moved to row H (section 5.7), which changed the coupling of the
+A pair to B, B_N and CLK.
 
 .. list-table:: Input rail coupling (fF)
    :header-rows: 1
@@ -2130,7 +2153,8 @@ picosecond. The sweep fails when a rail arrives more than 10 ps from its
 offset, and in this run every rail was within 3.3 ps.
 
 The figures below come from ``python3 -m atrail.offset --corner tt --corner
-ss -j 3 atr_sabl_and2_1``, run on 2026-12-20 on the committed AND2. The
+ss -j 3 atr_sabl_and2_1``, run on 2026-12-20 on the AND2 of commit 1569a25,
+before the B pads moved to row H (section 5.7). The
 precharge delay was 337.5 ps at tt and 481.0 ps at ss. NSD and NED are in
 percent, with the precharge pair NED in parentheses.
 
@@ -2244,7 +2268,8 @@ the effect of the rise from that of the fall.
 
 The balance bench of section 5.6, whose inputs come from upstream SABL
 buffers, gives lower figures than any point of the sweep (0.20% and 1.37% at
-tt). Its rails rise about one CLK-to-output delay after CLK and have the
+tt on the same layout, 0.15% and 1.29% on the layout with the B pads on row
+H). Its rails rise about one CLK-to-output delay after CLK and have the
 buffer's own slew, which no single offset of the sweep reproduces. The sweep
 is therefore a study of the mechanism of R7, and the bench gives the
 signed-off figures.
@@ -2383,19 +2408,19 @@ core of 33.6 by 33.3 um.
    * - cell area and utilisation
      - 508 um2, 45% of the core
    * - routed wirelength
-     - 813 um, 201 vias
+     - 757 um, 200 vias
    * - detailed-route violations
      - 0
    * - pair check
      - all 20 pairs pass
    * - flow wall time (stage block)
-     - 106 s
+     - 105 s
    * - signoff routed check
      - passed: every row cell as now drawn, LVS and DRC clean
 
-OpenSTA, run by the flow on the ff form of the SABL gates, reports a worst hold
-slack of -0.096 ns (26 paths) and a worst setup slack of +3.05 ns at the 8 ns
-clock of block/constraint.sdc. The hold figures time each SABL gate as a
+OpenSTA, run on the ff form of the SABL gates (section 8.5), reports a worst
+hold slack of -0.113 ns (27 endpoints) and a worst setup slack of +3.05 ns at
+tt at the 8 ns clock of block/constraint.sdc. The hold figures time each SABL gate as a
 register, which the cascade inside one evaluation is not (design review R2),
 and hold repair is switched off because its buffers would land on one rail.
 The cascade timing of the block is given in section 8.4.
@@ -2474,8 +2499,7 @@ Six chains of the network have five gates. Of equal chains the bench takes
 the one whose gates drive the most load over both rails (routed wire, the
 Liberty capacitance of the load pins and the 5 fF port load), and then the
 first by instance names. This is add2, round0_nor, round0_xor, round3_nor and
-round3_xor, whose rails carry 84.3 fF at tt against 69.9 to 80.9 fF for the
-other five.
+round3_xor.
 
 The deck holds the chain, every other gate on the nets that it drives and the
 three atr_clkbuf_4 of the routed clock tree. Each net driven in the deck and
@@ -2492,7 +2516,7 @@ chain when each gate's rising rail stays low with the gate ahead of it held at
 the spacer, so x3 and y2 must be 0. The 12 such vectors with distinct held
 rails are all simulated, and the latest gives the chain delay, from CLK at
 half swing at add2 to the last output at half swing. The vectors lie within
-1.4% of each other.
+4.0% of each other at tt and 3.5% at ss.
 
 The evaluation half that the block needs is the chain delay plus the setup of
 the capturing cell and the clock skew. The flip-flop is not built yet, so the
@@ -2511,7 +2535,8 @@ ahead, read as OpenSTA reads a table. Two rows of the specification hold the
 needed evaluation half within the 4000 ps half of the 8 ns clock and the
 estimate within 10% of the simulation, at both corners.
 
-The table below gives the figures of ``signoff sim`` on 2026-12-20, in ps.
+The table below gives the figures of ``signoff sim signoff/atr.toml cascade``
+on 2026-12-20, on the block routed with the B pads on row H, in ps.
 
 .. list-table:: Cascade timing of atr_sbox (signoff sim, 2026-12-20)
    :header-rows: 1
@@ -2527,28 +2552,28 @@ The table below gives the figures of ``signoff sim`` on 2026-12-20, in ps.
      - precharge needed
      - shortest period
    * - tt
-     - 1222.3
+     - 1213.2
      - 8.5
-     - 1.55
-     - 1232.4
-     - 1215.7
-     - -0.54%
-     - 532.2
-     - 2464.8
+     - 14.4
+     - 1236.2
+     - 1206.1
+     - -0.59%
+     - 545.1
+     - 2472.4
    * - ss
-     - 1931.8
-     - -2.7 (0)
-     - 1.75
-     - 1933.5
-     - 1918.2
-     - -0.70%
-     - 735.9
-     - 3867.0
+     - 1917.3
+     - -2.9 (0)
+     - 18.3
+     - 1935.5
+     - 1915.1
+     - -0.11%
+     - 740.7
+     - 3871.1
 
-Both corners fit the 4000 ps evaluation half of the 8 ns clock, with 2066 ps
+Both corners fit the 4000 ps evaluation half of the 8 ns clock, with 2064 ps
 to spare at ss, and the block runs down to a 3.87 ns period at ss. Single
 stages of the estimate differ by up to 7% from the simulation (the CLK arc of
-add2 reads 29 ps high at ss, and round0_xor at 16.7 fF reads 22 ps low), and
+add2 reads 28 ps high at ss, and round0_xor at 16.4 fF reads 16 ps low), and
 the errors largely cancel over the chain.
 
 8.5 Static timing
@@ -2575,22 +2600,21 @@ block/constraint.sdc are listed below, in ns.
      - tt
      - ss
    * - clock latency at the SABL CLK pins
-     - 0.201 to 0.202
-     - 0.290 to 0.291
+     - 0.196 to 0.211
+     - 0.284 to 0.303
    * - worst setup slack (ports)
-     - 3.053
-     - 3.040
+     - 3.050
+     - 3.035
    * - worst hold slack between SABL stages
-     - -0.096 (26 endpoints)
-     - -0.079 (12 endpoints)
+     - -0.113 (27 endpoints)
+     - -0.102 (15 endpoints)
    * - CLK low pulse width, required and actual
-     - 0.531 and 3.951
-     - 0.710 and 3.938
+     - 0.531 and 3.950
+     - 0.711 and 3.937
 
 Every setup path ends at an output port, with the ports' budget of 10% of
 the period. The hold violations are the ff form's view of a cascade, in which
 a SABL gate's output rises one CLK-to-output delay after CLK while the next
 gate's hold from the spacer runs to about 0.2 ns. In the block the next gate
 evaluates that rising input in the same phase, as it must. The minimum period
-that OpenSTA prints (0.41 ns at tt) has no meaning for a cascade for the same
-reason.
+that OpenSTA prints has no meaning for a cascade for the same reason.

@@ -92,7 +92,7 @@ named as a risk they had not checked.
      - The wire goes on the rail whose rising transitions draw the most energy
        at tt and ss, with at least 1.5 (NED + limit) E / VDD^2 of capacitance.
      - The fault extra_wire (tests/faults/extra_wire.patch, 0.25 fF on Y_N,
-       against 0.22 fF needed at tt and 0.21 fF at ss), caught by the spec
+       against 0.21 fF needed at tt and 0.20 fF at ss), caught by the spec
        row and2_evaluation_ned in signoff's faults group, and
        tests/test_balance.py, which holds the energy it adds within 10% of
        C VDD^2 (datasheet section 5.6.3).
@@ -276,19 +276,22 @@ named as a risk they had not checked.
        Liberty hold of B rising and of A_N falling, in a simulation of its
        own.
    * - B1
-     - The A input pair of both SABL gates is 0.22 fF apart in the
-       extraction (AND2 7.7%, XOR2 9.0%). The rail that passes under the A
-       crossing couples 0.135 fF to each of B and B_N, and the other rail
-       couples about 0.1 fF more to CLK. The gate's own NED does not show it,
-       but the gate that drives the pair does: the bench's A buffer, probed on
-       a supply of its own, drew an evaluation NED of 1.6 to 1.85%.
+     - The A input pair of both SABL gates was 0.22 fF apart in the
+       extraction (AND2 7.7%, XOR2 9.0%). The rail whose gates lie beside B's
+       and B_N's coupled 0.135 fF to each B rail through its riser, pad and
+       gate poly. The gate's own NED does not show it, but the gate that
+       drives the pair does: the bench's A buffer, probed on a supply of its
+       own, drew an evaluation NED of 1.6 to 1.85%.
      - high
-     - Not fixed in this release. The A crossing must be redrawn so that both
-       rails see B, B_N and CLK alike, and the balance bench needs a case in
-       which a measured SABL gate drives another.
-     - ``make pairs`` and tests/test_pairs.py, which list the two pairs as
-       expected failures; the rows atrail:pairs:atr_sabl_and2_1/A/A_N and
-       atrail:pairs:atr_sabl_xor2_1/A/A_N of the pending list.
+     - The B pads and pins moved to row H, and the first A rail's run beside
+       the clock line reaches 0.26 um further and is 0.09 um wider. The pair
+       is now 0.054 fF (AND2) and 0.064 fF (XOR2) apart, the A driver's load
+       spreads by no more than 0.042 fF over T1 to T4, and the probed A
+       buffer drew 0.33% and 0.68%. The B buffer in the same probe still drew
+       3.56% and 1.81%, which stays open.
+     - ``make pairs`` and tests/test_pairs.py. The B-driver case stands in
+       the pending list as atrail:bench:upstream_balance, because the balance
+       bench has no case in which a measured SABL gate drives another.
    * - F1
      - The flow's repair steps may buffer, resize or swap one rail of a pair,
        and CTS hung an atr_inv_1 on a leaf clock net as a dummy load when it

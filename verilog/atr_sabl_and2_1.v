@@ -41,21 +41,21 @@ module atr_sabl_and2_1 (
         // limits in ns: the greatest entry of setup_rising and hold_rising,
         // rise_constraint for a rising rail and fall_constraint for a falling one
         // $setup and $hold take no negative limit, so those are written as 0
-        $setup(posedge A, posedge CLK,   0.000);  // -0.0100 ns in the Liberty
+        $setup(posedge A, posedge CLK,   0.000);  // -0.0098 ns in the Liberty
         $setup(negedge A, posedge CLK,   0.000);  // -0.0085 ns in the Liberty
         $hold(posedge CLK, posedge A,    0.197);
         $hold(posedge CLK, negedge A,    0.197);
         $setup(posedge A_N, posedge CLK, 0.000);  // -0.0085 ns in the Liberty
-        $setup(negedge A_N, posedge CLK, 0.000);  // -0.0100 ns in the Liberty
+        $setup(negedge A_N, posedge CLK, 0.000);  // -0.0098 ns in the Liberty
         $hold(posedge CLK, posedge A_N,  0.197);
         $hold(posedge CLK, negedge A_N,  0.197);
-        $setup(posedge B, posedge CLK,   0.007);
+        $setup(posedge B, posedge CLK,   0.006);
         $setup(negedge B, posedge CLK,   0.009);
         $hold(posedge CLK, posedge B,    0.166);
-        $hold(posedge CLK, negedge B,    0.198);
+        $hold(posedge CLK, negedge B,    0.199);
         $setup(posedge B_N, posedge CLK, 0.009);
-        $setup(negedge B_N, posedge CLK, 0.007);
-        $hold(posedge CLK, posedge B_N,  0.198);
+        $setup(negedge B_N, posedge CLK, 0.006);
+        $hold(posedge CLK, posedge B_N,  0.199);
         $hold(posedge CLK, negedge B_N,  0.166);
 
         // min_pulse_width_high and min_pulse_width_low in ns

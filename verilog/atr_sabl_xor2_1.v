@@ -41,12 +41,12 @@ module atr_sabl_xor2_1 (
         // limits in ns: the greatest entry of setup_rising and hold_rising,
         // rise_constraint for a rising rail and fall_constraint for a falling one
         // $setup and $hold take no negative limit, so those are written as 0
-        $setup(posedge A, posedge CLK,   0.000);  // -0.0022 ns in the Liberty
+        $setup(posedge A, posedge CLK,   0.000);  // -0.0024 ns in the Liberty
         $setup(negedge A, posedge CLK,   0.000);  // -0.0046 ns in the Liberty
         $hold(posedge CLK, posedge A,    0.195);
         $hold(posedge CLK, negedge A,    0.194);
         $setup(posedge A_N, posedge CLK, 0.000);  // -0.0046 ns in the Liberty
-        $setup(negedge A_N, posedge CLK, 0.000);  // -0.0022 ns in the Liberty
+        $setup(negedge A_N, posedge CLK, 0.000);  // -0.0024 ns in the Liberty
         $hold(posedge CLK, posedge A_N,  0.194);
         $hold(posedge CLK, negedge A_N,  0.195);
         $setup(posedge B, posedge CLK,   0.007);
