@@ -1444,12 +1444,14 @@ tap's ties into the filler, which LVS accepts, and fill_wells_alone catches
 it. A filler with shorted rails fails the lvs check first, so that case and a
 stray device are held by tests/test_ties.py on drawn cases.
 
-The stage times below were printed by `make check` in two CI runs of
-2026-12-20 on this machine, each on a clean clone with an empty HOME. The
-first ran on all eight cores (commit 1569a25), the second under `taskset -c
-6,7` (commit fcdbe56, which differs only in how the cell descriptions are
-read). Light work of other jobs ran beside both. The budgets are those of the
-plan for two cores.
+The stage times below were printed by `make check` in CI runs of 2026-12-20
+on this machine, each on a clean clone with an empty HOME. The eight-core run
+is of commit 81dec9c, which holds every stage of this release but the OpenSTA
+report (under 1 s) and has the A pairs of the first layouts. The two-core run
+(under `taskset -c 6,7`) is of commit fcdbe56, from before the clock driver,
+the filler and the block, so it has no figures for the stages that came with
+them. Work of other jobs ran beside both. The budgets are those of the plan
+for two cores.
 
 .. list-table:: Stage times of make check (s)
    :header-rows: 1
@@ -1460,19 +1462,19 @@ plan for two cores.
      - 2 cores
      - budget (2 cores)
    * - install (.ci/run)
-     - 15
+     - 16
      - 12
      - 180
-   * - netlist, layout, extract (5 cells)
-     - 6.9
-     - 6.4
+   * - netlist, layout, extract
+     - 9.4 (7 cells)
+     - 6.4 (5 cells)
      - 120 (11 cells)
    * - characterise (tt, ss)
-     - 126.1
+     - 168.9
      - 494.5
      - 600
    * - verilog
-     - 0.2
+     - 0.3
      - 0.2
      - (in characterise)
    * - pairs
@@ -1480,23 +1482,27 @@ plan for two cores.
      - 0.2
      - none set
    * - between
-     - 3.7
+     - 4.6
      - 13.4
      - none set
    * - balance (tt, ss)
-     - 39.7
+     - 74.2
      - 82.7
      - 120
+   * - block (ORFS), pair checks, precharge check
+     - 90.9
+     - not run
+     - 360
    * - pytest
-     - 202.6
+     - 375.2
      - 381.0
      - 120
    * - signoff run, with faults
-     - 70.8
+     - 106.7
      - 167.4
      - 1200, replaced by the measured 83.4 of the first release
    * - whole CI run
-     - 472
+     - 859
      - 1165
      - 3600
 
@@ -1505,14 +1511,15 @@ cells took 7.1 s on two cores in the first release. Each corner runs eight
 grid decks and 64 constraint and pulse-width searches of 15 transients each
 for the two gates, and the clocked decks run at reltol 1e-5 for this reason
 (section 4.2). The balance stage runs four decks (both modes at tt and ss).
-pytest exceeds its two-core line by 261 s. Most of it is the comparison of 30
-Monte Carlo runs of the whole kit library against the trimmed include, at
-about 5 s of model loading a run, the 1000-device mismatch comparison, the
-second simulations of the SABL gates (tests/test_clocked.py, about 20 s), the
-NED deck's and the offset sweep's tests, and now the balance bench's second
-integration and wire-fault checks (about 30 s). The signoff run grew with the
-balance bench at two corners and three more faults. The whole check stays
-inside the 60 minutes that CI allows.
+pytest exceeds its two-core line by 261 s in the two-core run, and has grown
+since with the tests of the block, the routed and precharge checks and the
+cascade bench. Most of it is the comparison of 30 Monte Carlo runs of the
+whole kit library against the trimmed include, at about 5 s of model loading
+a run, the 1000-device mismatch comparison, the second simulations of the
+SABL gates, the NED deck's and the offset sweep's tests, and the balance
+bench's second integration and wire-fault checks. The signoff run grew with
+the balance and cascade benches at two corners and the faults. The whole
+check stays inside the 60 minutes that CI allows.
 
 7. SABL AND2 pull-down network
 ==============================

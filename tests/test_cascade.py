@@ -23,8 +23,18 @@ TYPICAL = ROOT / "lib" / "atr__tt_025C_1v80.lib"
 BUILD = ROOT / "build"
 
 # input capacitance in pF of atr_sabl_and2_1, as the committed tt Liberty gives it
-AND2_A = 0.00422656
-AND2_A_N = 0.00399927
+
+
+def pin_capacitance(cell: str, pin: str) -> float:
+    """A pin's capacitance as the committed Liberty states it, in pF."""
+    for group in libread.read(TYPICAL).cell(cell).children("pin"):
+        if group.name == pin:
+            return group.number("capacitance")
+    raise AssertionError(f"no pin {pin} of {cell} in {TYPICAL}")
+
+
+AND2_A = pin_capacitance("atr_sabl_and2_1", "A")
+AND2_A_N = pin_capacitance("atr_sabl_and2_1", "A_N")
 
 
 @pytest.fixture(scope="module")
@@ -272,11 +282,13 @@ def test_constraints_without_an_output_load_fail(tmp_path):
 def test_data_to_output_report(tmp_path):
     committed = ROOT / "lib" / "atr__tt_025C_1v80.data_to_output.txt"
     data = cascade.read_data_to_output(committed)
-    assert data["atr_sabl_xor2_1", "Y_N"][0.1225, 0.005] == (0.22396, 0.075668)
+    row = next(line.split() for line in committed.read_text().splitlines()
+               if line.split()[:4] == ["atr_sabl_xor2_1", "Y_N", "0.1225", "0.005"])
+    assert data["atr_sabl_xor2_1", "Y_N"][0.1225, 0.005] == (float(row[4]), float(row[5]))
     assert len(data["atr_sabl_and2_1", "Y"]) == 9
 
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text(committed.read_text().replace("0.075668", "0.07x668"))
+    garbled.write_text(committed.read_text().replace(row[5], row[5][:3] + "x" + row[5][4:], 1))
     with pytest.raises(cascade.CascadeError, match=r"garbled.txt:\d+: unparsed line"):
         cascade.read_data_to_output(garbled)
     with pytest.raises(cascade.CascadeError, match="no data-to-output report"):
