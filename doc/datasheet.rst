@@ -161,6 +161,13 @@ node of the fully connected network discharge in every evaluation, whatever
 the vector. An input pair that arrives after CLK has risen still evaluates,
 which lets SABL gates cascade inside one evaluation phase.
 
+Each output function is written as the network conducts, so that it also
+holds while one input pair is valid and the other is still at the spacer. In
+the AND2 every path from T_N to the foot passes MB or MB_N, so Y_N stays low
+until the B pair is valid, even when A_N has risen. Its function
+B_N | (A_N & B) equals A_N | B_N for every valid pair. The XOR2's functions
+and the AND2's Y already need both pairs.
+
 The pins are listed below. Dual-rail pins carry the true rail under the plain
 name and the false rail with the suffix _N.
 
@@ -180,7 +187,7 @@ name and the false rail with the suffix _N.
      - precharge while low, evaluation while high
    * - Y, Y_N
      - out
-     - AND2: Y = A & B, Y_N = A_N | B_N; XOR2: Y = (A & B_N) | (A_N & B),
+     - AND2: Y = A & B, Y_N = B_N | (A_N & B); XOR2: Y = (A & B_N) | (A_N & B),
        Y_N = (A & B) | (A_N & B_N); both low in precharge
    * - VPWR, VGND, VPB, VNB
      - supply
@@ -605,7 +612,7 @@ The SABL gates are characterised as clocked cells by atrail/clocked.py. Each
 output rail is an ff group loaded with its rail's function on the rising edge
 of CLK and cleared while CLK is low. For atr_sabl_and2_1 these are
 ``ff (IQ, IQN) {clocked_on : "CLK"; next_state : "A&B"; clear : "!CLK";}`` for
-Y and ``ff (IQ_N, IQN_N)`` with next_state ``"A_N|B_N"`` for Y_N. Each output
+Y and ``ff (IQ_N, IQN_N)`` with next_state ``"B_N|(A_N&B)"`` for Y_N. Each output
 has a rising_edge arc from CLK (cell_rise and rise_transition, evaluation) and
 a clear arc from CLK (cell_fall and fall_transition, precharge), on the grid of
 section 4 with the CLK transition as index_1, and an internal_power group from
@@ -692,6 +699,13 @@ ports rising 50 ps after CLK) runs in Icarus Verilog with these models in
 tests/test_sabl_verilog.py. Both gates give their complementary pair in the
 same evaluation phase in all eight cycles and return to (0, 0) in every
 precharge, while models of the ff form leave both gates at (0, 0).
+
+tests/test_late_pair.py runs the extracted atr_sabl_and2_1 at tt and ss with
+5 fF on each output, A valid (A_N rising 0.2 ns after CLK) and the B pair at
+the spacer until 1.2 ns after CLK, and reads Y and Y_N 0.1 ns before B rises
+and 1.2 ns after it, against the model in Icarus Verilog. The model and the
+cell agree at both times and both corners: Y_N is low while B is at the
+spacer and high once B has risen, and Y stays low.
 
 `make between` reads each CLK arc's tables against the worst vector at the
 four points of section 4.1 as well.
@@ -2520,10 +2534,12 @@ port rises in 50 ps, and each run starts from the precharged operating point.
 
 The network is evaluated for all 256 data and key values. A vector carries the
 chain when each gate's rising rail stays low with the gate ahead of it held at
-the spacer, so x3 and y2 must be 0. The 12 such vectors with distinct held
-rails are all simulated, and the latest gives the chain delay, from CLK at
-half swing at add2 to the last output at half swing. The vectors lie within
-4.0% of each other at tt and 3.5% at ss.
+the spacer. round0_nor takes x2 on its B pair and so waits for it whatever x3
+is, and round3_nor takes y3 on its A pair and waits for it only when y2 is 0.
+The 16 vectors with y2 = 0 and distinct held rails are all simulated, and the
+latest gives the chain delay, from CLK at half swing at add2 to the last
+output at half swing. The vectors lie within 4.0% of each other at tt and
+3.5% at ss.
 
 The evaluation half that the block needs is the chain delay plus the setup of
 the capturing cell and the clock skew. The flip-flop is not built yet, so the
@@ -2542,10 +2558,10 @@ ahead, read as OpenSTA reads a table. Two rows of the specification hold the
 needed evaluation half within the 4000 ps half of the 8 ns clock and the
 estimate within 10% of the simulation, at both corners.
 
-The table below gives the figures of ``signoff sim signoff/atr.toml cascade``
-on 2026-12-20, on the block routed with the B pads on row H, in ps.
+The table below gives the figures of ``make cascade`` on 2026-12-21, on the
+block routed with the B pads on row H, in ps.
 
-.. list-table:: Cascade timing of atr_sbox (signoff sim, 2026-12-20)
+.. list-table:: Cascade timing of atr_sbox (make cascade, 2026-12-21)
    :header-rows: 1
    :widths: 8 11 9 7 12 10 10 12 11
 

@@ -304,3 +304,9 @@ named as a risk they had not checked.
        equals the written one but for taps, fillers and the clock tree) and
        ``python3 -m atrail.routed`` (every rail pair has one driver instance
        and partner loads), with tests/test_kept.py and tests/test_routed.py.
+   * - V1
+     - The AND2 model raised Y_N once A_N rose with the B pair at the spacer,
+       where the cell waits for B.
+     - medium
+     - Y_N is B_N | (A_N & B) in the Liberty and the model.
+     - tests/test_late_pair.py at tt and ss.

@@ -125,29 +125,35 @@ def x_values(vector) -> dict[str, int]:
 
 
 def test_vectors_carry_the_chain_through_every_nor(network):
-    # round0_nor waits for x2 only with x3 low, and round3_nor waits for y3
-    # only with y2 = NOR(x2, x1) low, so x3 = 0 and x2 | x1; x2, x1 and x0
-    # then set every rising rail: six patterns
+    # round0_nor takes x2 on its B pair and waits for it whatever x3 is;
+    # round3_nor takes y3 on its A pair and waits for it only with y2 low,
+    # so x3 = NOR(x2, x1), and x2, x1 and x0 then set every rising rail:
+    # eight patterns
     found = cascade.vectors(network, CHAIN, held=[])
-    assert len(found) == 6
+    assert len(found) == 8
     for vector in found:
         values = x_values(vector)
-        assert values["x3"] == 0 and (values["x2"] or values["x1"])
+        assert values["x3"] == 1 - (values["x2"] | values["x1"])
     patterns = {(values["x2"], values["x1"], values["x0"])
                 for values in map(x_values, found)}
-    assert len(patterns) == 6
+    assert len(patterns) == 8
 
 
-@pytest.mark.parametrize("x3, carried", [(0, True), (1, False)])
-def test_controlling_side_input_stops_the_chain(network, x3, carried):
-    # d2 = 1 and d1 = 1 give x2 = x1 = 1; d3 sets x3, the side input of round0_nor
-    inputs = {signal: 0 for signal in network.inputs} | {"d2": 1, "d1": 1, "d3": x3}
-    rails = cascade.evaluate(network, inputs)
-    rising = cascade.rising_pins(network, CHAIN, rails)
-    assert (rising is not None) == carried
-    if carried:
-        # x2 = 1 rises on x2, round0_nor gives t0 = 0 on t0_n, y3 = x0 ^ t0 = 0
-        assert [rail for _, rail, _ in rising] == ["x2", "t0_n", "y3_n", "t3", "y0_n"]
+@pytest.mark.parametrize("x3, x2, x1, rails", [
+    # x2 = 1 rises on x2, round0_nor gives t0 = 0 on t0_n, y3 = x0 ^ t0 = 0
+    (0, 1, 1, ["x2", "t0_n", "y3_n", "t3", "y0_n"]),
+    # y2 = x3 ^ NOR(x2, x1) = 1 raises t3_n before y3 arrives
+    (1, 1, 1, None),
+    # x3 = 1 with x2 at the spacer leaves t0_n low until x2 arrives
+    (1, 0, 0, ["x2_n", "t0_n", "y3_n", "t3", "y0"]),
+], ids=["carried", "side_input_high", "waits_for_b"])
+def test_side_inputs_and_the_chain(network, x3, x2, x1, rails):
+    inputs = {signal: 0 for signal in network.inputs} | {"d3": x3, "d2": x2, "d1": x1}
+    found = cascade.rising_pins(network, CHAIN, cascade.evaluate(network, inputs))
+    if rails is None:
+        assert found is None
+    else:
+        assert [rail for _, rail, _ in found] == rails
 
 
 def test_rails_follow_the_sbox(network):

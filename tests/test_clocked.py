@@ -367,7 +367,7 @@ def test_bisection_without_reference():
 def test_flip_flop_names():
     found = clocked.flip_flops(AND)
     assert [(flop.state, flop.inverse) for flop in found] == [("IQ", "IQN"), ("IQ_N", "IQN_N")]
-    assert [flop.next_state for flop in found] == ["A&B", "A_N|B_N"]
+    assert [flop.next_state for flop in found] == ["A&B", "B_N|(A_N&B)"]
     assert {(flop.clocked_on, flop.clear) for flop in found} == {("CLK", "!CLK")}
 
 

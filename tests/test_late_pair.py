@@ -29,10 +29,7 @@ LOAD = 5e-15
 OUTPUTS = ("Y", "Y_N")
 
 # rows of the present model that fail, with what the runs read
-MISSES = {
-    ("tt", "spacer"): "the model raises Y_N once A_N rises; the extracted cell holds Y_N at 0.0000 VDD",
-    ("ss", "spacer"): "the model raises Y_N once A_N rises; the extracted cell holds Y_N at 0.0001 VDD",
-}
+MISSES: dict[tuple[str, str], str] = {}
 
 
 # ---------------------------------------------------------------------------

@@ -102,7 +102,7 @@ def write_and(path: Path, out: Path, root: Path) -> str:
 
 AND2_BODY = """\
     assign Y   = CLK & (A & B);
-    assign Y_N = CLK & (A_N | B_N);
+    assign Y_N = CLK & (B_N | (A_N & B));
 
     specify
         // (rise, fall) in ns: the greatest cell_rise over the rising_edge
@@ -213,7 +213,11 @@ AND2_FLOP = 'next_state : "A&B";\n            clear : "!CLK";'
 @pytest.mark.parametrize("old, new, pattern", [
     ('next_state : "A&B";', 'next_state : "A|B";',
      r"next_state 'A\|B' of output Y differs from the description's 'A&B'"),
-    ('next_state : "A_N|B_N";', 'next_state : "A_N&B_N";', "output Y_N differs"),
+    ('next_state : "B_N|(A_N&B)";', 'next_state : "B_N|(A_N&B_N)";', "output Y_N differs"),
+    # equal to the description on every valid pair, not with the B pair at the spacer
+    ('next_state : "B_N|(A_N&B)";', 'next_state : "A_N|B_N";',
+     r"next_state 'A_N\|B_N' of output Y_N differs from the description's 'B_N\|\(A_N&B\)' "
+     r"at \{'A': 0, 'A_N': 1, 'B': 0, 'B_N': 0\}"),
     ('next_state : "A&B";', 'next_state : "A&CLK";', "names CLK, which is no input"),
     (AND2_FLOP, AND2_FLOP.replace('"!CLK"', '"CLK"'), r"has clear 'CLK', not '!CLK'"),
     (AND2_FLOP, 'next_state : "A&B";', "has no clear"),

@@ -27,7 +27,7 @@ module atr_sabl_and2_1 (
 `endif
 
     assign Y   = CLK & (A & B);
-    assign Y_N = CLK & (A_N | B_N);
+    assign Y_N = CLK & (B_N | (A_N & B));
 
     specify
         // (rise, fall) in ns: the greatest cell_rise over the rising_edge

@@ -67,7 +67,7 @@ library (atr__tt_025C_1v80) {
         }
         ff (IQ_N, IQN_N) {
             clocked_on : "CLK";
-            next_state : "A_N|B_N";
+            next_state : "B_N|(A_N&B)";
             clear : "!CLK";
         }
         pin (A) {
