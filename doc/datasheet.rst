@@ -453,9 +453,12 @@ drawn as atr_inv_1, so A loads its driver as atr_inv_1 does (2.55 fF). The
 output stage has four fingers of nfet 0.65 and pfet 1.05. The input stage
 rises more slowly than it falls, which delays the falling edge of X, so the
 output pull-up is wider than the ratio of atr_inv_1 (p/n 1.62 against 1.54).
-At 16 atr_inv_1 loads the rise and fall delays then agree within 4% at tt and
-ss (section 5.8). At light loads the input stage dominates, and at the middle
-table entry X rises in 116 ps and falls in 145 ps. The four gates of the
+At 16 atr_inv_1 loads, with its input driven by an atr_clkbuf_4 at the same
+load, the rise and fall delays then agree within 4% at tt and ss (section
+5.8). A faster input edge, as at a leaf buffer of a tree whose root drives
+only a few buffers (atr_sbox), makes the fall well over 4% slower than the
+rise. At light loads the input stage dominates, and at the middle table entry
+X rises in 116 ps and falls in 145 ps. The four gates of the
 output stage are joined by a poly bar between the diffusions, contacted
 beside the first source, and the two drains are joined on li1 across the same
 band, which forms the X pin.
@@ -1070,6 +1073,11 @@ specification, with the nominal limits below.
      - at most 1.0
      - at most 2.0
 
+The figures and limits hold for input pairs that arrive together, as on this
+bench. When the B pair of atr_sabl_and2_1 arrives after its A pair, as on
+round2_nor in atr_sbox, T3 draws more evaluation energy and the gate's
+evaluation NED is above the 1% limit.
+
 The figures below were written by ``make balance`` on 2026-12-20 from the
 committed layouts, with the B pads on row H (section 5.7). signoff's own runs
 of the bench (``signoff run signoff/atr.toml --only spec,faults,routed``) gave
@@ -1364,10 +1372,12 @@ to the two rails of a pair.
 ---------------------------------
 
 The clock driver bench (``make compare``, atrail.drive) drives the buffer
-under test from atr_clkbuf_4 and loads it with 16 atr_inv_1, each of which
-drives four more. Both cells are the netlists that ``signoff extract``
-writes. The energy is taken from the buffer's own supply over one cycle and
-halved, so it includes charging the load. The table gives the run of
+under test from an atr_clkbuf_4 that also drives 15 atr_inv_1, so that its
+input edge is that of a buffer at the same load, and loads it with 16
+atr_inv_1, each of which drives four more. The rise and fall below hold for
+that input edge only (section 3.2). Both cells are the netlists that
+``signoff extract`` writes. The energy is taken from the buffer's own supply
+over one cycle and halved, so it includes charging the load. The table gives the run of
 2026-12-20 on the views of commit 000aa12, in ps and fJ.
 tests/test_drive.py holds the bench within 5% of the Liberty delays and 2% of
 its energy at tt.
@@ -2549,7 +2559,7 @@ at the twelve SABL CLK pins, from OpenSTA on the routed database with the SPEF.
 The simulated CLK latency and slew at add2 must lie within 25% of OpenSTA's.
 The precharge half is the longer of the largest CLK min_pulse_width_low of the
 SABL cells and the slowest simulated clear (CLK falling to the output below
-10% of VDD), plus the skew. The shortest period is twice the longer half.
+10% of VDD), plus the skew.
 
 The estimate adds the first gate's CLK-to-output delay from the Liberty and
 the data-to-output delays of the other four gates from the data-to-output
@@ -2563,7 +2573,7 @@ block routed with the B pads on row H, in ps.
 
 .. list-table:: Cascade timing of atr_sbox (make cascade, 2026-12-21)
    :header-rows: 1
-   :widths: 8 11 9 7 12 10 10 12 11
+   :widths: 9 12 10 8 14 12 12 14
 
    * - corner
      - chain delay
@@ -2573,7 +2583,6 @@ block routed with the B pads on row H, in ps.
      - estimate
      - difference
      - precharge needed
-     - shortest period
    * - tt
      - 1213.2
      - 8.5
@@ -2582,7 +2591,6 @@ block routed with the B pads on row H, in ps.
      - 1206.1
      - -0.59%
      - 545.1
-     - 2472.4
    * - ss
      - 1917.3
      - -2.9 (0)
@@ -2591,13 +2599,19 @@ block routed with the B pads on row H, in ps.
      - 1915.1
      - -0.11%
      - 740.7
-     - 3871.1
 
-Both corners fit the 4000 ps evaluation half of the 8 ns clock, with 2064 ps
-to spare at ss, and the block runs down to a 3.87 ns period at ss. Single
-stages of the estimate differ by up to 7% from the simulation (the CLK arc of
-add2 reads 28 ps high at ss, and round0_xor at 16.4 fF reads 16 ps low), and
-the errors largely cancel over the chain.
+Both corners fit the 4000 ps evaluation half of the 8 ns clock. These halves
+count the chain from inputs that are valid when CLK rises, which precharged
+input pairs are not, because their rails rise one CLK-to-output delay after
+CLK. They also leave out the lead of the capture pin over the gates' clock,
+because capture is the inverted CLK port, ahead of the clock tree, and so
+rises about one clock-tree latency before the gates' clock falls. Twice the
+longer half, which the bench prints as shortest_period_ps, is therefore not
+a usable clock period, and the block is specified at the 8 ns clock only.
+
+Single stages of the estimate differ by up to 7% from the simulation (the CLK
+arc of add2 reads 28 ps high at ss, and round0_xor at 16.4 fF reads 16 ps
+low), and the errors largely cancel over the chain.
 
 8.5 Static timing
 -----------------
