@@ -105,8 +105,7 @@ def model_levels(model: Path, folder: Path) -> dict[str, tuple[int, ...]]:
     top = BENCH.stem
     times = {"CLOCK_RISE": CLOCK_RISE, "A_N_RISE": A_N_RISE, "B_RISE": B_RISE}
     overrides = [f"-P{top}.{name}={start + EDGE / 2:g}" for name, start in times.items()]
-    overrides += [f"-P{top}.{moment.upper()}_AT={time:g}"
-                  for moment, time in (("spacer", SAMPLES["spacer"]), ("arrived", SAMPLES["arrived"]))]
+    overrides += [f"-P{top}.{moment.upper()}_AT={time:g}" for moment, time in SAMPLES.items()]
     binary = folder / "late.vvp"
     compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", *overrides,
                                "-o", str(binary), str(model), str(BENCH)],
