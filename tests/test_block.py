@@ -4,13 +4,12 @@
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from atrail import block, cells
+from icarus import SPECIFY, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
@@ -240,22 +239,8 @@ def test_pairs_file_matches_netlist(netlist):
 # ---------------------------------------------------------------------------
 # Icarus
 # ---------------------------------------------------------------------------
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
 def test_models_in_icarus(tmp_path):
-    binary = tmp_path / "sbox.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", "-o", str(binary),
-                               *map(str, MODELS), str(NETLIST), str(BENCH)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    lines = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("@ ")]
+    lines = simulate(tmp_path, *MODELS, NETLIST, BENCH, options=SPECIFY)
     assert lines[-1] == ["done", "256"], "the testbench stopped early"
 
     phases: dict[str, dict[int, list[str]]] = {"spacer": {}, "precharge": {}, "evaluate": {}}

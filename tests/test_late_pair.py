@@ -3,13 +3,12 @@
 # ---------------------------------------------------------------------------
 from __future__ import annotations
 
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from atrail import cells, clocked, corners, spice
+from icarus import SPECIFY, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "atr_sabl_and2_1"
@@ -92,13 +91,6 @@ def transistors(tmp_path_factory):
 # ---------------------------------------------------------------------------
 # model
 # ---------------------------------------------------------------------------
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
 def model_levels(model: Path, folder: Path) -> dict[str, tuple[int, ...]]:
     """Y and Y_N of the model at each sampling time, from Icarus."""
     # Each edge of the bench is its half-swing time.
@@ -106,21 +98,13 @@ def model_levels(model: Path, folder: Path) -> dict[str, tuple[int, ...]]:
     times = {"CLOCK_RISE": CLOCK_RISE, "A_N_RISE": A_N_RISE, "B_RISE": B_RISE}
     overrides = [f"-P{top}.{name}={start + EDGE / 2:g}" for name, start in times.items()]
     overrides += [f"-P{top}.{moment.upper()}_AT={time:g}" for moment, time in SAMPLES.items()]
-    binary = folder / "late.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", *overrides,
-                               "-o", str(binary), str(model), str(BENCH)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
+    lines = simulate(folder, model, BENCH, options=SPECIFY + tuple(overrides))
 
     found = {}
-    for line in run.stdout.splitlines():
-        if line.startswith("@ "):
-            _, moment, *values = line.split()
-            if moment in found or any(value not in ("0", "1") for value in values) or len(values) != 2:
-                raise AssertionError(f"{model}: unread line {line!r}")
-            found[moment] = tuple(int(value) for value in values)
+    for line in lines:
+        if len(line) != 3 or line[0] in found or any(value not in ("0", "1") for value in line[1:]):
+            raise AssertionError(f"{model}: unread line {' '.join(line)!r}")
+        found[line[0]] = (int(line[1]), int(line[2]))
     if set(found) != set(SAMPLES):
         raise AssertionError(f"{model}: the bench printed {sorted(found)}, not {sorted(SAMPLES)}")
     return found

@@ -5,13 +5,13 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from atrail import cells, verilog
 from atrail.verilog import VerilogError
+from icarus import SPECIFY, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -21,25 +21,6 @@ AND2 = "atr_sabl_and2_1"
 XOR2 = "atr_sabl_xor2_1"
 NAMES = [XOR2, AND2]
 HALF_PERIOD = 2.0
-
-
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def simulate(folder: Path, *sources: Path, options: tuple[str, ...] = ()) -> list[list[str]]:
-    """Compile and run with Icarus; the '@' lines of the run, split."""
-    binary = folder / "sim.vvp"
-    compiled = subprocess.run([tool("iverilog"), "-g2012", "-gspecify", *options,
-                               "-o", str(binary), *map(str, sources)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("@ ")]
 
 
 def project(folder: Path) -> Path:
@@ -167,7 +148,7 @@ def test_xor2_model(models):
 def test_models_compile(models, tmp_path, power):
     options = ("-DUSE_POWER_PINS",) if power else ()
     for path in models.values():
-        simulate(tmp_path, path, options=options)
+        simulate(tmp_path, path, options=SPECIFY + options)
 
 
 def test_negative_hold_written_as_zero(root, tmp_path):
@@ -351,7 +332,7 @@ def rise_delays(models: dict[str, Path]) -> dict[str, float]:
 
 
 def test_cascade_evaluates_in_phase(models, tmp_path):
-    lines = simulate(tmp_path, models[XOR2], models[AND2], BENCH)
+    lines = simulate(tmp_path, models[XOR2], models[AND2], BENCH, options=SPECIFY)
     assert faults(lines) == []
 
     # every rail that rises does so inside its own evaluation half
@@ -381,7 +362,7 @@ def test_flop_form_fails_cascade(models, tmp_path):
     for name, path in models.items():
         sources.append(tmp_path / path.name)
         sources[-1].write_text(flop_form(path.read_text()))
-    lines = simulate(tmp_path, *sources, BENCH)
+    lines = simulate(tmp_path, *sources, BENCH, options=SPECIFY)
 
     # The ports rise 50 ps after CLK, so the XOR loads the spacer and both
     # gates keep (0, 0) through every evaluation.

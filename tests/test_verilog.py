@@ -4,8 +4,6 @@
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,29 +13,12 @@ from atrail.libread import Table, read
 from atrail.cells import FunctionError, parse_function
 from atrail.cells import value as evaluate
 from atrail.verilog import VerilogError, entry, expression, greatest
+from icarus import simulate
 
 CASES = Path(__file__).parent / "cases" / "verilog"
 CELLS = CASES / "atr_cells.lib"
 NAMES = ["atr_inv_1", "atr_conb_1", "atr_tap_1"]
 SUPPLY_LINES = re.compile(r"\b(VPWR|VGND|VPB|VNB)\b")
-
-
-def tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def simulate(folder: Path, *sources: Path, options: tuple[str, ...] = ()) -> list[list[str]]:
-    """Compile and run with Icarus; the '@' lines of the run, split."""
-    binary = folder / "sim.vvp"
-    compiled = subprocess.run([tool("iverilog"), *options, "-o", str(binary), *map(str, sources)],
-                              capture_output=True, text=True)
-    assert compiled.returncode == 0, compiled.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("@ ")]
 
 
 def garble(tmp_path: Path, old: str, new: str, count: int = 1) -> Path:
