@@ -458,10 +458,10 @@ load, the rise and fall delays then agree within 4% at tt and ss (section
 5.8). A faster input edge, as at a leaf buffer of a tree whose root drives
 only a few buffers (atr_sbox), makes the fall well over 4% slower than the
 rise. At light loads the input stage dominates, and at the middle table entry
-X rises in 116 ps and falls in 145 ps. The four gates of the
-output stage are joined by a poly bar between the diffusions, contacted
-beside the first source, and the two drains are joined on li1 across the same
-band, which forms the X pin.
+X rises in 116 ps and falls in 145 ps. The four gates of the output stage are
+joined by a poly bar between the diffusions, contacted beside the first
+source, and the two drains are joined on li1 across the same band, which forms
+the X pin.
 
 atr_fill_1 fills the gaps of a placed row. It holds the rails and their mcons,
 the nwell and the pwell, and no device or implant.
@@ -1377,8 +1377,8 @@ input edge is that of a buffer at the same load, and loads it with 16
 atr_inv_1, each of which drives four more. The rise and fall below hold for
 that input edge only (section 3.2). Both cells are the netlists that
 ``signoff extract`` writes. The energy is taken from the buffer's own supply
-over one cycle and halved, so it includes charging the load. The table gives the run of
-2026-12-20 on the views of commit 000aa12, in ps and fJ.
+over one cycle and halved, so it includes charging the load. The table gives
+the run of 2026-12-20 on the views of commit 000aa12, in ps and fJ.
 tests/test_drive.py holds the bench within 5% of the Liberty delays and 2% of
 its energy at tt.
 
